@@ -1,0 +1,94 @@
+# ============================================================================
+# Makefile  build, benches and sign-off of hammer-slice
+# ============================================================================
+SHELL      := /bin/bash
+PDK        ?= sky130A
+export PDK
+PYTHON     ?= python3
+BUILD      := build
+NETLIST    := $(BUILD)/netlist
+CELLS      := gm1 cmfb1 gm2 cmfb2 chopper capnet clkgen bias
+LEAVES     := slice $(CELLS)
+XHOME      := $(BUILD)/xhome
+KIT_LIB    := $(PDK_ROOT)/$(PDK)/libs.tech/combined/sky130.lib.spice
+STDCELLS   := $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+# Bench conditions
+CORNER     ?= tt
+VDD        ?= 1.8
+TEMP       ?= 27
+SEED       ?= 7
+
+.PHONY: all netlist tb trim test pytest signoff clean
+all: netlist cosim
+
+include rtl/rtl.mk
+
+# ----------------------------------------------------------------------------
+# Leaf schematics from their generators
+# ----------------------------------------------------------------------------
+.PHONY: schematics
+schematics:
+	$(PYTHON) cells/gen/amplifier.py
+	$(PYTHON) cells/gen/switches.py
+
+# ----------------------------------------------------------------------------
+# Netlists of the leaf cells
+# ----------------------------------------------------------------------------
+# xschem exits 1 without a netlist where HOME has no .xschem folder, so it gets
+# a private HOME of its own.
+netlist: $(patsubst %,$(NETLIST)/%.spice,$(LEAVES))
+
+$(NETLIST)/%.spice: cells/%.sch $(wildcard cells/*.sym) $(wildcard cells/*.sch) xschemrc
+	@mkdir -p $(NETLIST) $(XHOME)/.xschem
+	HOME=$(abspath $(XHOME)) xschem -n -s -q -x --rcfile xschemrc \
+	  --tcl 'set undo_type memory' -o $(NETLIST) -N $*.spice $<
+	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt line"; rm -f $@; exit 1; }
+
+# ----------------------------------------------------------------------------
+# Closed-loop testbench at one condition
+# ----------------------------------------------------------------------------
+TB_RUN := $(BUILD)/tb/$(CORNER)_$(VDD)V_$(TEMP)C
+
+tb: netlist cosim
+	@mkdir -p $(TB_RUN)
+	@{ echo "* tb at $(CORNER), $(VDD) V, $(TEMP) C"; \
+	  echo ".lib $(KIT_LIB) $(CORNER)"; \
+	  echo ".temp $(TEMP)"; \
+	  for cell in $(CELLS); do echo ".include $(CURDIR)/$(NETLIST)/$$cell.spice"; done; \
+	  echo ".include $(STDCELLS)"; \
+	  sed 's|\$$ROOT|$(CURDIR)|g' spice/ccia.spice spice/hammer_slice.spice; \
+	  sed -e '1d' -e '/^\.include/d' -e 's/^\.param vdd=.*/.param vdd=$(VDD)/' benches/tb.sp; } > $(TB_RUN)/tb.sp
+	cd $(TB_RUN) && ngspice -b tb.sp > tb.log 2>&1 || { tail -20 tb.log; exit 1; }
+	@grep -E '^idd = ' $(TB_RUN)/tb.log
+	@$(PYTHON) benches/measure.py tb $(TB_RUN)
+
+# ----------------------------------------------------------------------------
+# Production trim of one seed
+# ----------------------------------------------------------------------------
+TRIM_RUN := $(BUILD)/trim/$(CORNER)_$(VDD)V_$(TEMP)C_seed$(SEED)
+
+trim: netlist cosim
+	@mkdir -p $(TRIM_RUN)
+	@{ echo ".lib $(KIT_LIB) $(CORNER)_mm"; echo ".option seed=$(SEED)"; \
+	  echo ".temp $(TEMP)"; echo ".param vdd=$(VDD)"; } > $(TRIM_RUN)/header.spice
+	@cat $(patsubst %,$(NETLIST)/%.spice,$(CELLS)) > $(TRIM_RUN)/cells.spice
+	SIGNOFF_DIR=$(abspath $(TRIM_RUN)) SIGNOFF_HEADER=$(abspath $(TRIM_RUN))/header.spice \
+	  SIGNOFF_NETLIST=$(abspath $(TRIM_RUN))/cells.spice SIGNOFF_VDD=$(VDD) \
+	  $(PYTHON) benches/trim.py
+
+# ----------------------------------------------------------------------------
+# Tests and sign-off
+# ----------------------------------------------------------------------------
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff: netlist cosim
+	signoff run signoff/hammer_slice.toml
+
+test: netlist cosim pytest
+	signoff run signoff/hammer_slice.toml; status=$$?; \
+	  echo "Pending (signoff/pending):"; cat signoff/pending; exit $$status
+
+clean:
+	rm -rf $(BUILD)

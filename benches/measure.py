@@ -1,0 +1,282 @@
+# ============================================================================
+# measure.py  figures from the waveforms that the benches write
+# ============================================================================
+"""Gain, ripple and loop figures from ngspice wrdata files.
+
+Each bench deck writes its vectors with wrdata into its run folder, and this
+script prints the figures as "name = number" lines.
+"""
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+
+
+class MeasureError(Exception):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Reading
+# ----------------------------------------------------------------------------
+
+def read_wrdata(path, vectors, complex_values=False):
+    """The scale and the vectors of a wrdata file.
+
+    wrdata repeats the scale ahead of every vector, and a complex vector takes
+    a real and an imaginary column.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    width = 3 if complex_values else 2
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        words = line.split()
+        if not words:
+            continue
+        try:
+            values = [float(word) for word in words]
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: not a row of numbers: {line[:60]!r}") from None
+        if len(values) != width * vectors:
+            raise MeasureError(f"{path}:{number}: {len(values)} columns, expected {width * vectors}")
+        if not all(math.isfinite(value) for value in values):
+            raise MeasureError(f"{path}:{number}: a value is not finite")
+        if any(values[index] != values[0] for index in range(width, len(values), width)):
+            raise MeasureError(f"{path}:{number}: the vectors do not share one scale")
+        rows.append(values)
+    if len(rows) < 2:
+        raise MeasureError(f"{path}: fewer than two rows")
+    table = np.array(rows)
+    if complex_values:
+        found = [table[:, index + 1] + 1j * table[:, index + 2] for index in range(0, len(rows[0]), width)]
+    else:
+        found = [table[:, index + 1] for index in range(0, len(rows[0]), width)]
+    return table[:, 0], found
+
+
+def uniform(time, value, start, stop, points):
+    """Resample onto an even grid, since ngspice steps are uneven."""
+    if start < time[0] or stop > time[-1] or stop <= start:
+        raise MeasureError(f"window {start:g} to {stop:g} s lies outside the run, {time[0]:g} to {time[-1]:g} s")
+    grid = np.linspace(start, stop, points, endpoint=False)
+    return grid, np.interp(grid, time, value)
+
+
+# ----------------------------------------------------------------------------
+# Sine fit and ripple
+# ----------------------------------------------------------------------------
+
+def sine_fit(time, value, frequency):
+    """Least-squares amplitude, phase and offset of one tone, with a linear drift."""
+    omega = 2 * math.pi * frequency
+    basis = np.column_stack([np.sin(omega * time), np.cos(omega * time), np.ones_like(time), time - time.mean()])
+    weights, *_ = np.linalg.lstsq(basis, value, rcond=None)
+    amplitude = math.hypot(weights[0], weights[1])
+    return amplitude, math.atan2(weights[1], weights[0]), weights[2], value - basis @ weights
+
+
+def folded(time, residue, period, bins=200):
+    """Average of the residue over every chopping period, as one period."""
+    phase = np.floor(((time - time[0]) % period) / period * bins).astype(int)
+    counts = np.bincount(phase, minlength=bins)
+    if counts.min() == 0:
+        raise MeasureError("the window holds too few points for one chopping period")
+    return np.bincount(phase, weights=residue, minlength=bins) / counts
+
+
+def ripple(time, value, chop_frequency, start, stop, signal_frequency=None):
+    """Peak-to-peak ripple at the chopping frequency, and the same for each half of the window.
+
+    A tone at signal_frequency and a linear drift are removed first, and the rest
+    is folded onto one chopping period, so what is left repeats at fchop.
+    """
+    period = 1.0 / chop_frequency
+    periods = round((stop - start) / period)
+    if periods < 2:
+        raise MeasureError("the ripple window holds fewer than two chopping periods")
+    stop = start + periods * period
+    results = []
+    for first, last in ((start, stop), (start, start + periods // 2 * period), (start + periods // 2 * period, stop)):
+        grid, trace = uniform(time, value, first, last, 400 * round((last - first) / period))
+        if signal_frequency:
+            residue = sine_fit(grid, trace, signal_frequency)[3]
+        else:
+            drift = np.polyfit(grid - grid.mean(), trace, 1)
+            residue = trace - np.polyval(drift, grid - grid.mean())
+        shape = folded(grid, residue, period)
+        results.append(float(shape.max() - shape.min()))
+    return tuple(results)
+
+
+def gain_db(time, output, source, frequency, start, stop):
+    """Closed-loop gain at one frequency over whole signal periods."""
+    periods = math.floor((stop - start) * frequency + 1e-9)
+    if periods < 1:
+        raise MeasureError("the gain window holds no whole signal period")
+    stop = start + periods / frequency
+    points = 20000 * periods
+    grid, out = uniform(time, output, start, stop, points)
+    _, into = uniform(time, source, start, stop, points)
+    out_amplitude = sine_fit(grid, out, frequency)[0]
+    in_amplitude = sine_fit(grid, into, frequency)[0]
+    if in_amplitude <= 0:
+        raise MeasureError("the source carries no signal")
+    return 20 * math.log10(out_amplitude / in_amplitude)
+
+
+# ----------------------------------------------------------------------------
+# Loop gain
+# ----------------------------------------------------------------------------
+
+def middlebrook(voltage_ratio, current_ratio):
+    """Loop gain from Middlebrook's two injections.
+
+    voltage_ratio is Tv = -v(driver)/v(load) with the series voltage source
+    injecting, current_ratio is Ti = -i(driver)/i(load) with the shunt current
+    source injecting.
+    """
+    tv, ti = np.asarray(voltage_ratio), np.asarray(current_ratio)
+    return (tv * ti - 1) / (tv + ti + 2)
+
+
+def phase_margin(frequency, loop):
+    """Phase margin in degrees and crossover in Hz, at the first fall of |T| through 1."""
+    frequency, loop = np.asarray(frequency, float), np.asarray(loop, complex)
+    if len(frequency) < 2 or len(frequency) != len(loop):
+        raise MeasureError("loop gain needs two or more points")
+    magnitude = np.abs(loop)
+    if magnitude[0] <= 1:
+        raise MeasureError(f"loop gain is {magnitude[0]:.3g} at {frequency[0]:g} Hz, under one from the start")
+    phase = np.degrees(np.unwrap(np.angle(loop)))
+    # A negative feedback loop starts at zero degrees in this convention.
+    phase -= 360 * round(phase[0] / 360)
+    for index in range(1, len(frequency)):
+        if magnitude[index] <= 1 < magnitude[index - 1]:
+            share = math.log(magnitude[index - 1]) / (math.log(magnitude[index - 1]) - math.log(magnitude[index]))
+            crossing = math.exp(math.log(frequency[index - 1]) + share * (math.log(frequency[index]) - math.log(frequency[index - 1])))
+            angle = phase[index - 1] + share * (phase[index] - phase[index - 1])
+            return 180 + angle, crossing
+    raise MeasureError("loop gain never falls through one")
+
+
+# ----------------------------------------------------------------------------
+# Benches
+# ----------------------------------------------------------------------------
+
+CHOP_FREQUENCY   = 50e3
+SIGNAL_FREQUENCY = 500.0
+
+
+def tb(folder):
+    time, (output, source) = read_wrdata(folder / "tb.txt", 2)
+    end = time[-1]
+    yield "gain_db", gain_db(time, output, source, SIGNAL_FREQUENCY, end - 2e-3, end)
+    whole, first, second = ripple(time, output, CHOP_FREQUENCY, end - 1e-3, end, SIGNAL_FREQUENCY)
+    yield "ripple_pp", whole
+    yield "ripple_half_ratio", max(first, second) / max(min(first, second), 1e-15)
+
+
+STAB_PROBES = ("diff", "cm1", "cm2", "cm1_trim1", "cm1_trim2", "cm1_trim4", "cm2_trim")
+
+
+def loop_gain(folder, name):
+    """T from the voltage run (v(driver), v(load)) and the current run (i(driver), i(load))."""
+    frequency, (driver, load) = read_wrdata(folder / f"stab_{name}_v.txt", 2, True)
+    again, (into_driver, into_load) = read_wrdata(folder / f"stab_{name}_i.txt", 2, True)
+    if len(again) != len(frequency) or not np.allclose(again, frequency):
+        raise MeasureError(f"stab_{name}: the two injections differ in frequency")
+    return frequency, middlebrook(-driver / load, -into_driver / into_load)
+
+
+def stab(folder):
+    margins = {}
+    for name in STAB_PROBES:
+        margin, crossing = phase_margin(*loop_gain(folder, name))
+        margins[name] = margin
+        if name == "diff":
+            yield "fc_diff_hz", crossing
+    yield "pm_diff_deg", margins["diff"]
+    yield "pm_cm1_deg", margins["cm1"]
+    for slices in (1, 2, 4):
+        yield f"pm_cm1_trim{slices}_deg", margins[f"cm1_trim{slices}"]
+    # cmfb2 is least stable with Cm out, so the lower of its two margins is its figure.
+    yield "pm_cm2_normal_deg", margins["cm2"]
+    yield "pm_cm2_trim_deg", margins["cm2_trim"]
+    yield "pm_cm2_deg", min(margins["cm2"], margins["cm2_trim"])
+
+
+# ----------------------------------------------------------------------------
+# Whole circuit
+# ----------------------------------------------------------------------------
+
+def crossings(time, value, level, rising=True):
+    """Times where the value crosses a level in one direction, interpolated."""
+    above = value > level
+    found = np.nonzero((~above[:-1] & above[1:]) if rising else (above[:-1] & ~above[1:]))[0]
+    share = (level - value[found]) / (value[found + 1] - value[found])
+    return time[found] + share * (time[found + 1] - time[found])
+
+
+def serial_code(time, data, clock, done, vdd, bits=8):
+    """The code shifted out on SDO after DONE, MSB first.
+
+    The port shifts on the rising edges of the trim clock that follow DONE, so
+    each bit is sampled on the falling edge after its rising edge.
+    """
+    rises = crossings(time, done, vdd / 2)
+    if len(rises) == 0:
+        raise MeasureError("DONE never rises")
+    edges = crossings(time, clock, vdd / 2, rising=False)
+    edges = edges[edges > rises[0]]
+    if len(edges) < bits:
+        raise MeasureError(f"only {len(edges)} trim-clock edges follow DONE, {bits} are needed")
+    levels = np.interp(edges[:bits], time, data)
+    if np.any((levels > 0.2 * vdd) & (levels < 0.8 * vdd)):
+        raise MeasureError("SDO sits between logic levels at a sampling edge")
+    return int("".join("1" if level > vdd / 2 else "0" for level in levels), 2)
+
+
+def window_mean(time, value, start, stop):
+    grid, trace = uniform(time, value, start, stop, 2000)
+    return float(trace.mean())
+
+
+STARTUP_TIME = 220e-6
+
+
+def system(folder):
+    time, (diff, common, source, done, data, clock, supply) = read_wrdata(folder / "system.txt", 7)
+    vdd = supply[-1]
+    period = 1 / CHOP_FREQUENCY
+    yield "startup_cm_err", abs(window_mean(time, common, STARTUP_TIME - period, STARTUP_TIME) - vdd / 2)
+    yield "startup_diff", abs(window_mean(time, diff, STARTUP_TIME - period, STARTUP_TIME))
+    yield "startup_ripple_pp", ripple(time, diff, CHOP_FREQUENCY, STARTUP_TIME - 2 * period, STARTUP_TIME)[0]
+    yield "code", serial_code(time, data, clock, done, vdd)
+    end = time[-1]
+    yield "gain_db", gain_db(time, diff, source, SIGNAL_FREQUENCY, end - 2e-3, end)
+    whole, first, second = ripple(time, diff, CHOP_FREQUENCY, end - 1e-3, end, SIGNAL_FREQUENCY)
+    yield "ripple_pp", whole
+    yield "ripple_half_ratio", max(first, second) / max(min(first, second), 1e-15)
+
+
+BENCHES = {"tb": tb, "stab": stab, "system": system}
+
+
+def main(argv):
+    if len(argv) != 3 or argv[1] not in BENCHES:
+        print(f"usage: measure.py {{{','.join(BENCHES)}}} FOLDER", file=sys.stderr)
+        return 2
+    try:
+        for name, value in BENCHES[argv[1]](Path(argv[2])):
+            print(f"{name} = {value:.6g}")
+    except MeasureError as error:
+        print(f"measure.py: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,59 @@
+* ============================================================================
+* system.sp  power-up, trim through the logic, readout, closed loop
+* ============================================================================
+.include ../spice/ccia.spice
+.include ../spice/hammer_slice.spice
+
+.param vdd=1.8
+
+* ----------------------------------------------------------------------------
+* Sequence
+* ----------------------------------------------------------------------------
+*   0 to 20 us       supply ramp
+*   40 us            RST_N released on a chopping edge
+*   220 us           start-up figures, normal mode with FLP = 0
+*   300 us           TEST asserted, the trim runs through 30 trim-clock cycles
+*   1.9 ms           bridge signal starts, closed loop with the found code
+*   3.5 to 5.5 ms    gain and ripple
+vsup    vdd      0        pwl(0 0 20u {vdd})
+ibias   vdd      ibias    1u
+vrst    rst_src  0        pwl(0 0 40u 0 40.002u {vdd})
+rrst    rst_src  rst_n    1k
+vtest   test_src 0        pwl(0 0 300u 0 300.002u {vdd})
+rtest   test_src test     1k
+vflp    flp      0        0
+
+* ----------------------------------------------------------------------------
+* Clocks, 50 kHz chopping and 20 kHz trim
+* ----------------------------------------------------------------------------
+vclk    clk_src  0        pulse(0 {vdd} 20u 5n 5n 9.995u 20u)
+rclk    clk_src  chop_clk 500
+vtclk   tclk_src 0        pulse(0 {vdd} 25u 5n 5n 24.995u 50u)
+rtclk   tclk_src tclk     500
+
+* ----------------------------------------------------------------------------
+* Bridge, 1 mV differential at 500 Hz from 1.9 ms, through 2 x 350 ohm
+* ----------------------------------------------------------------------------
+vcm     bcm      0        {vdd/2}
+vhalfn  bcm      sn       sin(0 0.5m 500 1.9m)
+vhalfp  sp       bcm      sin(0 0.5m 500 1.9m)
+rbp     sp       inp      350
+rbn     sn       inn      350
+
+* ----------------------------------------------------------------------------
+* Amplifier and load
+* ----------------------------------------------------------------------------
+xdut vdd 0 inp inn outp outn ibias chop_clk tclk rst_n test done sdo
++ flp flp flp flp flp flp flp flp hammer_slice
+cload_p outp 0 5p
+cload_n outn 0 5p
+
+.control
+* ngspice lowers trtol to 1 beside XSPICE devices, and the kit flip-flop then
+* passes D on a falling clock edge. xtrtol restores it.
+set xtrtol=7
+save v(outp) v(outn) v(sp) v(sn) v(done) v(sdo) v(tclk) v(vdd)
+tran 1u 5.5m
+wrdata system.txt v(outp)-v(outn) (v(outp)+v(outn))/2 v(sp)-v(sn) v(done) v(sdo) v(tclk) v(vdd)
+.endc
+.end

@@ -1,0 +1,224 @@
+# ============================================================================
+# trim.py  production trim on transistors, then offsets and ripple
+# ============================================================================
+"""The trim bench of hammer-slice, one corner and one seed a run.
+
+The code is found at 27 C and 1.8 V in the corner's process, through the
+cosimulated trim logic. The offsets are then read at the corner's supply and
+temperature from static operating points, and the ripple from a short chopped
+transient that starts from reset.
+"""
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import measure  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+
+# ----------------------------------------------------------------------------
+# Settings
+# ----------------------------------------------------------------------------
+TRIM_VDD        = 1.8
+TRIM_TEMP       = 27
+TRIM_STOP       = 1.55e-3
+RIPPLE_STOP     = 0.2e-3
+RIPPLE_START    = 0.1e-3
+OUTPUT_LIMIT    = 0.3
+OFFSET_GMIN     = 1e-15
+NOISE_GAIN      = 101.0
+CORE            = "xdut.xcore.xcore"
+CODE_NETS       = [f"xdut.flps{bit}" for bit in range(8)]
+
+
+class TrimError(Exception):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Reading ngspice output
+# ----------------------------------------------------------------------------
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+
+def values(log, names):
+    """The last value printed as "name = number" for each name; a missing one fails."""
+    found = {}
+    for line in log.splitlines():
+        match = re.match(rf"^\s*(\w+)\s*=\s*({NUMBER})(?:\s|$)", line)
+        if match:
+            found[match[1].lower()] = float(match[2])
+    missing = [name for name in names if name.lower() not in found]
+    if missing:
+        raise TrimError(f"ngspice printed no value for {', '.join(missing)}")
+    result = {name: found[name.lower()] for name in names}
+    if not all(math.isfinite(value) for value in result.values()):
+        raise TrimError("a printed value is not finite")
+    return result
+
+
+def check_log(log, deck):
+    """A run that failed, or whose operating point fell back to a transient, is void."""
+    if re.search(r"Transient op", log):
+        raise TrimError(f"{deck}: the operating point fell back to a transient")
+    for pattern in (r"(?m)^Error\b.*", r"(?im)^.*\bsimulation\(s\) aborted\b.*", r"(?im)^.*singular matrix.*", r"(?im)^.*timestep too small.*"):
+        match = re.search(pattern, log)
+        if match:
+            raise TrimError(f"{deck}: {match[0].strip()}")
+
+
+def code_from_levels(levels, vdd):
+    """The 8-bit code from the slice flip levels, bit 7 first in the number."""
+    code = 0
+    for bit, level in enumerate(levels):
+        if 0.2 * vdd < level < 0.8 * vdd or not -0.1 * vdd < level < 1.1 * vdd:
+            raise TrimError(f"flip bit {bit} rests at {level:.3f} V, no logic level")
+        code |= (level > vdd / 2) << bit
+    return code
+
+
+# ----------------------------------------------------------------------------
+# Offsets
+# ----------------------------------------------------------------------------
+
+def first_stage_offset(vg_phase1, vg_phase2):
+    """Minus the mean of v(VGP,VGN) over the two static phases, and the second stage's share."""
+    return -(vg_phase1 + vg_phase2) / 2, (vg_phase1 - vg_phase2) / 2
+
+
+def fixed_part(offset_code, offset_complement):
+    """The part that does not flip with the slices."""
+    return (offset_code + offset_complement) / 2
+
+
+def complement(code):
+    if not 0 <= code <= 255:
+        raise TrimError(f"code {code} is not 8 bits")
+    return code ^ 0xFF
+
+
+# ----------------------------------------------------------------------------
+# Decks
+# ----------------------------------------------------------------------------
+
+class Run:
+    def __init__(self, folder, header, netlist):
+        self.folder, self.header, self.netlist = Path(folder), Path(header), Path(netlist)
+        for path in (self.header, self.netlist):
+            if not path.is_file():
+                raise TrimError(f"{path}: no such file")
+        kit = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+        top = (ROOT / "spice/hammer_slice.spice").read_text().replace("$ROOT", str(ROOT))
+        (self.folder / "hammer_slice.spice").write_text(top)
+        # ngspice lowers trtol to 1 beside XSPICE devices, and the kit flip-flop
+        # then passes D on a falling clock edge. xtrtol restores it.
+        (self.folder / ".spiceinit").write_text("set num_threads=1\nset xtrtol=7\n")
+        self.common = [f".include {self.header}", f".include {self.netlist}", f".include {kit}",
+                       f".include {ROOT / 'spice/ccia.spice'}", f".include {self.folder / 'hammer_slice.spice'}",
+                       f".include {ROOT / 'benches/offset_rig.spice'}"]
+
+    def deck(self, name, settings, control, extra=()):
+        lines = [f"* {name}", *self.common, *extra, ".param " + " ".join(f"{key}={value}" for key, value in settings.items()),
+                 ".control", *control, ".endc", ".end", ""]
+        path = self.folder / f"{name}.sp"
+        path.write_text("\n".join(lines))
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=self.folder, capture_output=True, text=True,
+                              env={**os.environ, "OMP_NUM_THREADS": "1"})
+        log = done.stdout + done.stderr
+        (self.folder / f"{name}.log").write_text(log)
+        if done.returncode != 0:
+            raise TrimError(f"{name}: ngspice exited with {done.returncode}")
+        check_log(log, name)
+        return log
+
+
+def bits(code):
+    return {f"flp{bit}": (code >> bit) & 1 for bit in range(8)}
+
+
+def trim(run):
+    """The search at 27 C and 1.8 V; returns the code on the slices."""
+    measures = [f"meas tran level{bit} find v({net}) at={TRIM_STOP - 5e-6}" for bit, net in enumerate(CODE_NETS)]
+    control = [f"save v(done) {' '.join(f'v({net})' for net in CODE_NETS)}",
+               f"tran 1u {TRIM_STOP}", *measures, f"meas tran done_level find v(done) at={TRIM_STOP - 5e-6}"]
+    log = run.deck("search", {"test": 1, "tclk_high": 1, "clk_low": 0, "clk_high": 1},
+                   control, extra=[f".temp {TRIM_TEMP}", f".param vdd={TRIM_VDD}"])
+    found = values(log, [f"level{bit}" for bit in range(8)] + ["done_level"])
+    if found["done_level"] < 0.8 * TRIM_VDD:
+        raise TrimError(f"DONE is at {found['done_level']:.3f} V when the search should have ended")
+    return code_from_levels([found[f"level{bit}"] for bit in range(8)], TRIM_VDD)
+
+
+def static_offset(run, code, vdd, label):
+    """First-stage offset, its second-stage share, and the feedback-plate reading for one code."""
+    readings = {}
+    for phase, level in (("phase1", 1), ("phase2", 0)):
+        control = [f"option gmin={OFFSET_GMIN}", "op",
+                   f"let vg = v({CORE}.vgp) - v({CORE}.vgn)", f"let vfb = v({CORE}.fbp) - v({CORE}.fbn)",
+                   "let vout = v(outp) - v(outn)",
+                   'echo "vg = $&vg"', 'echo "vfb = $&vfb"', 'echo "vout = $&vout"']
+        log = run.deck(f"offset_{label}_{phase}", {"rst_init": 1, "clk_low": level, "clk_high": level, **bits(code)}, control)
+        readings[phase] = values(log, ["vg", "vfb", "vout"])
+        if abs(readings[phase]["vout"]) > OUTPUT_LIMIT:
+            raise TrimError(f"{label} {phase}: the output rests at {readings[phase]['vout']:.3f} V, outside +-{OUTPUT_LIMIT} V")
+    offset, share = first_stage_offset(readings["phase1"]["vg"], readings["phase2"]["vg"])
+    plate = first_stage_offset(readings["phase1"]["vfb"], readings["phase2"]["vfb"])[0]
+    output = -(readings["phase1"]["vout"] + readings["phase2"]["vout"]) / 2 / NOISE_GAIN
+    return {"offset": offset, "share": share, "plate": plate, "output": output}
+
+
+def ripple(run, code):
+    control = ["save v(outp) v(outn)", f"tran 100n {RIPPLE_STOP}", "wrdata ripple.txt v(outp)-v(outn)"]
+    run.deck("ripple", {"clk_low": 0, "clk_high": 1, **bits(code)}, control)
+    time, (output,) = measure.read_wrdata(run.folder / "ripple.txt", 1)
+    return measure.ripple(time, output, measure.CHOP_FREQUENCY, RIPPLE_START, RIPPLE_STOP)
+
+
+# ----------------------------------------------------------------------------
+# Bench
+# ----------------------------------------------------------------------------
+
+def figures(run, vdd):
+    code = trim(run)
+    untrimmed = static_offset(run, 0, vdd, "untrimmed")
+    trimmed = static_offset(run, code, vdd, "trimmed")
+    opposite = static_offset(run, complement(code), vdd, "complement")
+    whole, first, second = ripple(run, code)
+    return {
+        "code":                 code,
+        "vos_untrimmed":        untrimmed["offset"],
+        "vos_untrimmed_sq":     untrimmed["offset"] ** 2,
+        "vos_untrimmed_output": untrimmed["output"],
+        "vos_second_stage":     untrimmed["share"],
+        "vos_trimmed":          abs(trimmed["offset"]),
+        "vos_trimmed_signed":   trimmed["offset"],
+        "vos_trimmed_sq":       trimmed["offset"] ** 2,
+        "vos_complement":       opposite["offset"],
+        "vos_fixed":            fixed_part(trimmed["offset"], opposite["offset"]),
+        "vos_leak":             trimmed["offset"] - trimmed["plate"],
+        "vos_settled":          abs(trimmed["plate"]),
+        "ripple_pp":            whole,
+        "ripple_half_ratio":    max(first, second) / max(min(first, second), 1e-15),
+    }
+
+
+def main():
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        run = Run(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        for name, value in figures(run, vdd).items():
+            print(f"{name} = {value:.6g}")
+    except (TrimError, measure.MeasureError, KeyError) as error:
+        print(f"trim.py: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

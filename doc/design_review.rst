@@ -1,0 +1,112 @@
+=======================================
+hammer-slice design review of the plan
+=======================================
+
+1. Scope
+========
+
+The architecture of hammer-slice was reviewed before any circuit was designed. The reviewers
+had only the requirements and the architecture, worked each case by hand at its worst corner,
+and reported only faults that they could show with a failing case. A second reading of the
+plan and the requirements added the cases of section 3. Each fault is kept here with its fix
+and the bench or row that shows it.
+
+2. Faults found in the first review
+===================================
+
+The following table lists the faults of the first review, R1 to R9.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - ngspice's gmin across about 30 switch junctions on each virtual ground works against a
+       pseudo-resistor of about 1 Tohm, so an offset read at the outputs is scaled by
+       1 + R gmin (7 to 50 times). A failed operating point falls back silently to a transient.
+     - blocker
+     - The offset is read at the gm1 inputs, as minus the mean of v(VGP,VGN) over the two static
+       chopper phases, with gmin at 1e-15. A run fails when an output leaves +-0.3 V or an
+       operating point falls back to a transient.
+     - trim bench, figures vos_untrimmed and vos_untrimmed_output side by side
+   * - R2
+     - A chopped transient that starts from a static operating point keeps minus the offset on
+       Cin, which cancels the offset for seconds and hides the ripple.
+     - blocker
+     - Every chopped transient starts with RESET held through the operating point and
+       released on the first chopping edge.
+     - tb, trim (ripple pass) and system benches; ripple_half_ratio
+   * - R3
+     - Charge left on Cfb by the last comparison, or at power-up, becomes 12 to 14 mV of offset
+       in the chopped domain, about 1 V of ripple, for seconds.
+     - major
+     - RESET also ties the Cfb far plates and the Cin input plates to VCM with the input chopper
+       open, and the trim logic holds it for one trim-clock cycle at DONE.
+     - rows function_ripple and startup_ripple (system bench)
+   * - R4
+     - The virtual grounds are shorted during the search, so offset that does not flip with the
+       slices (junction leakage at 125 C, cmfb1, charge injection) is never trimmed.
+     - blocker
+     - A budget of 0.1 mV RMS at every corner, few and balanced junctions on the virtual
+       grounds, and the model carries it.
+     - trim bench figures vos_fixed and vos_leak at every corner
+   * - R5
+     - With Cm switched out, cmfb1's loop gain grows with the enabled tails, so four slices lose
+       about 20 degrees against one.
+     - major
+     - cmfb1 switches a common-mode capacitor onto the first-stage outputs whenever Cm is out.
+     - rows pm_cm1_trim1, pm_cm1_trim2 and pm_cm1_trim4 (stab bench)
+   * - R6
+     - The kit draws mismatch for resistors and MIM capacitors in deck order, so a bench element
+       ahead of the amplifier gives another deck other devices for the same seed.
+     - major
+     - The trim and model decks include one file that instantiates the amplifier first.
+     - goal model_draws, once the model bench exists
+   * - R7
+     - A kit flip-flop input resting on OUTP at mid-supply conducts several microamperes.
+     - major
+     - The decision flip-flop is fed through a kit NAND2 of OUTP and TEST.
+     - row idd at tt (tb bench)
+   * - R8
+     - 64 trim runs, four system runs and four tb runs exceed the 30-minute aim of CI.
+     - major
+     - One trim run under 120 s, system under 6 minutes, tb under 4, and planted circuit faults
+       aimed at rows that run once a corner.
+     - run times recorded in the README
+   * - R9
+     - With Cm at its low MIM corner and fast transistors the loop crosses over near fchop/2.
+     - minor
+     - Cm is 40 pF per side, and one parasitic estimate of 1.5 pF at the virtual grounds is used.
+     - figure fc_diff_hz of the stab bench at every corner
+
+3. Cases from the second reading
+================================
+
+The next table lists the cases of the second reading and what became of each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 30 24
+
+   * - ID
+     - Failing case
+     - Fix
+     - Covered by
+   * - S1
+     - The leakage drop across the pseudo-resistors at 125 C has no limit. A seed can pass the
+       static trimmed offset and the 0.2 ms ripple run, and still settle seconds later at an
+       offset of several millivolts with ripple above 100 mV.
+     - The trim bench prints vos_settled, the phase-averaged static v(FBP,FBN) at the found code,
+       which is the offset that the chopped amplifier settles to.
+     - trim figure vos_settled
+   * - S2
+     - cmfb2 was probed only in normal mode. With Cm out its load falls from about 45 pF to 5 pF
+       and its crossover rises about nine times.
+     - The stab bench also probes cmfb2 in trim mode with Cm out and EQ closed, and pm_cm2_deg is
+       the lower of the two margins.
+     - row pm_cm2 (stab bench)

@@ -1,0 +1,120 @@
+==========================
+hammer-slice design failures
+==========================
+
+1. Scope
+========
+
+Each design failure met while building hammer-slice is kept here with its cause and its fix.
+Figures are from the schematic unless a note says otherwise, and name the bench and corner
+that showed them.
+
+2. First stage
+==============
+
+2.1 Separate tails per side gave almost no transconductance
+-----------------------------------------------------------
+
+The first slice had a PMOS and an NMOS tail on each inverter. Each input device's current was
+then pinned by its own tail, and the slice Gm was 0.04 uS in the block bench. The two inverters
+of a slice now share one PMOS and one NMOS tail, which gives 157 uS for eight slices at tt.
+
+2.2 The virtual grounds latched low in the static operating point
+-----------------------------------------------------------------
+
+The stab bench at tt found VGP and VGN at 0.10 V, O1P/O1N at the rail and the outputs at
+0.47 V, with a differential loop gain of 2e-7. The input flip switches of the slices were NMOS
+devices with their bulk on VSS. Their reverse-biased junctions, with ngspice's gmin across each,
+drew about 50 fA from each virtual ground at VCM, against pseudo-resistors of about 1e14 ohm at
+27 C. The same ratio holds at 125 C, where leakage and pseudo-resistor conductance both rise by
+about four decades, so silicon would latch as well. The flip switches are now pfet_01v8_lvt
+devices in a well tied to VCM, as the switches of capnet are, so every junction on the virtual
+grounds sits at zero bias. gm1 and the slice gained a VCM port for it.
+
+2.3 The lvt PMOS switch at minimum length has no model
+------------------------------------------------------
+
+pfet_01v8_lvt at L = 0.15 um gave "could not find a valid modelname". Its shortest model bin is
+0.35 um, which the flip switches now use.
+
+3. Common-mode loops
+====================
+
+3.1 cmfb1 lost its margin with two and four slices in trim mode
+---------------------------------------------------------------
+
+With Cm out and EQ closed, the stab bench at tt gave 58.6, 44.5 and 31.9 degrees with one, two
+and four slices, as review case R5 predicted. The second pole sat at the tail-gate node, where
+the cmfb1 mirror diode (0.25 uA) drove 64 tail devices of W 1 um, L 4 um. The tails and the
+mirror diode are now L 1 um, which moves that pole up about four times.
+
+3.2 cmfb1 had 7 degrees at ss_cold in normal mode
+-------------------------------------------------
+
+At ss_cold the first-stage common-mode loop gain flattened at about 6 between 30 kHz and 1 MHz
+and crossed over near 4 MHz with 7.5 degrees. Above the bandwidth of the output common-mode
+loop, the output common mode follows the gm2 inputs through Cm, so Cm no longer loads O1P/O1N.
+The trim-switched 1.8 pF capacitors did not help in normal mode. They are replaced by permanent
+3.5 pF MIM capacitors from O1P and O1N to VSS, which give at least 66 degrees at every corner in
+normal mode and at least 68 degrees in trim mode. cmfb1 no longer needs its TRIM input.
+
+4. Switches and clocks
+======================
+
+4.1 Standard-threshold transmission gates did not conduct at VCM
+----------------------------------------------------------------
+
+At 1.62 V and -40 C, nfet_01v8 and pfet_01v8 gates of a transmission gate at VDD/2 reached
+0.34 to 1 Mohm. The choppers use lvt devices, which stay under 6 kohm at every corner.
+
+4.2 A well tied to the feedback plate clamped the virtual ground
+----------------------------------------------------------------
+
+The first pseudo-resistor had its well on FBP. That put a bare junction across VGP-FBP, which
+would clamp vg when the outputs rail during the trim. Both devices now share a floating
+midpoint well.
+
+4.3 The feedback chopper fought the reset switches
+--------------------------------------------------
+
+With the feedback chopper on the main clock generator, RESET tied FBP/FBN to VCM while the
+chopper still joined them to the outputs, which can be railed while vg is held. The feedback
+chopper now runs from the input chopper's clock generator, whose OPEN input is RESET.
+
+5. Trim logic and cosimulation
+==============================
+
+5.1 The kit flip-flop took data on a falling clock edge beside XSPICE
+---------------------------------------------------------------------
+
+With any XSPICE device in a deck, ngspice lowers trtol to 1. The transistor-level dfxtp_1 of the
+decision path then passed D to Q on three falling clock edges out of four. With `set xtrtol=7`
+it behaves as without XSPICE. Every deck and every trim run sets it.
+
+5.2 The decision reached the logic on the sampling edge
+-------------------------------------------------------
+
+The decision flip-flop's new output and the trim clock edge could fall into one analog time
+step, and trim_ctrl then took the wrong sample (code 0x99 for an expected 0xb4). The decision's
+bridge into the logic now waits 100 ns, which is the hold path that the flow will check.
+
+5.3 vlnggen named the library after the first .v argument
+---------------------------------------------------------
+
+Given only .sv sources, vlnggen wrote a library called `.so`. The wrapper is linked in as
+trim_cosim.v ahead of the sources.
+
+6. Benches
+==========
+
+6.1 ngspice measures no noise analysis
+--------------------------------------
+
+`meas noise` is refused ("measure limited to tran, dc, sp, or ac analysis"). The noise bench
+takes each figure as the middle point of a three-point linear sweep.
+
+6.2 The testbench ran over its time budget
+------------------------------------------
+
+With a 100 ns print step, ngspice held its largest time step to 100 ns, and the 3 ms closed-loop
+testbench took 5.6 minutes at tt against 4. The print step is now 1 us.

@@ -1,0 +1,70 @@
+# ============================================================================
+# test_trim.py  known answers for the trim bench's reading and arithmetic
+# ============================================================================
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import trim  # noqa: E402
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def test_reads_printed_values():
+    log = (CASES / "offset_op.txt").read_text()
+    found = trim.values(log, ["vg", "vfb", "vout"])
+    assert found == {"vg": pytest.approx(-1.25e-3), "vfb": pytest.approx(-1.31e-3), "vout": pytest.approx(0.1263)}
+
+
+def test_missing_value_fails():
+    with pytest.raises(trim.TrimError, match="no value for vout"):
+        trim.values("vg = 1e-3\nvfb = 2e-3\n", ["vg", "vfb", "vout"])
+
+
+def test_garbled_value_fails():
+    with pytest.raises(trim.TrimError, match="no value for vg"):
+        trim.values("vg = 1.2.3e\n", ["vg"])
+
+
+def test_transient_fallback_fails():
+    with pytest.raises(trim.TrimError, match="fell back"):
+        trim.check_log("Note: Transient op started\nTransient op finished successfully\n", "offset")
+
+
+def test_error_line_fails():
+    with pytest.raises(trim.TrimError, match="no such vector"):
+        trim.check_log("Error: no such vector v(xdut.vgp)\n", "offset")
+
+
+def test_code_bits_in_order():
+    low, high = 0.0, 1.8
+    assert trim.code_from_levels([high] + [low] * 7, 1.8) == 1
+    assert trim.code_from_levels([low] * 7 + [high], 1.8) == 128
+    assert trim.code_from_levels([high, low, high, low, low, low, low, high], 1.8) == 0b10000101
+
+
+def test_code_bit_at_mid_level_fails():
+    with pytest.raises(trim.TrimError, match="bit 3"):
+        trim.code_from_levels([0, 0, 0, 0.9, 0, 0, 0, 0], 1.8)
+
+
+def test_first_stage_offset_and_share():
+    # A first-stage offset of +1 mV puts vg at -1 mV in both phases; a second-stage
+    # share of 0.2 mV adds in one phase and subtracts in the other.
+    offset, share = trim.first_stage_offset(-1.2e-3, -0.8e-3)
+    assert offset == pytest.approx(1.0e-3) and share == pytest.approx(-0.2e-3)
+    offset, share = trim.first_stage_offset(0.8e-3, 1.2e-3)
+    assert offset == pytest.approx(-1.0e-3) and share == pytest.approx(-0.2e-3)
+
+
+def test_fixed_part_is_half_the_sum():
+    assert trim.fixed_part(0.3e-3, -0.1e-3) == pytest.approx(0.1e-3)
+    assert trim.fixed_part(-0.1e-3, 0.3e-3) == pytest.approx(0.1e-3)
+
+
+def test_complement_of_code():
+    assert trim.complement(0b10100101) == 0b01011010
+    with pytest.raises(trim.TrimError):
+        trim.complement(256)
