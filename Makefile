@@ -59,7 +59,8 @@ tb: netlist cosim
 	  echo ".include $(STDCELLS)"; \
 	  sed 's|\$$ROOT|$(CURDIR)|g' spice/ccia.spice spice/hammer_slice.spice; \
 	  sed -e '1d' -e '/^\.include/d' -e 's/^\.param vdd=.*/.param vdd=$(VDD)/' benches/tb.sp; } > $(TB_RUN)/tb.sp
-	cd $(TB_RUN) && ngspice -b tb.sp > tb.log 2>&1 || { tail -20 tb.log; exit 1; }
+	@printf 'set num_threads=1\nset xtrtol=7\n' > $(TB_RUN)/.spiceinit
+	cd $(TB_RUN) && OMP_NUM_THREADS=1 ngspice -b tb.sp > tb.log 2>&1 || { tail -20 tb.log; exit 1; }
 	@grep -E '^idd = ' $(TB_RUN)/tb.log
 	@$(PYTHON) benches/measure.py tb $(TB_RUN)
 

@@ -91,6 +91,15 @@ def first_stage_offset(vg_phase1, vg_phase2):
     return -(vg_phase1 + vg_phase2) / 2, (vg_phase1 - vg_phase2) / 2
 
 
+def output_offset(out_phase1, out_phase2):
+    """The same offset read at the outputs, through the capacitive gain.
+
+    The feedback chopper reverses the outputs between the phases. ngspice's
+    gmin scales this reading, which is printed only beside the one at vg.
+    """
+    return -(out_phase1 - out_phase2) / 2 / NOISE_GAIN
+
+
 def fixed_part(offset_code, offset_complement):
     """The part that does not flip with the slices."""
     return (offset_code + offset_complement) / 2
@@ -168,7 +177,7 @@ def static_offset(run, code, vdd, label):
             raise TrimError(f"{label} {phase}: the output rests at {readings[phase]['vout']:.3f} V, outside +-{OUTPUT_LIMIT} V")
     offset, share = first_stage_offset(readings["phase1"]["vg"], readings["phase2"]["vg"])
     plate = first_stage_offset(readings["phase1"]["vfb"], readings["phase2"]["vfb"])[0]
-    output = -(readings["phase1"]["vout"] + readings["phase2"]["vout"]) / 2 / NOISE_GAIN
+    output = output_offset(readings["phase1"]["vout"], readings["phase2"]["vout"])
     return {"offset": offset, "share": share, "plate": plate, "output": output}
 
 

@@ -33,14 +33,21 @@ The following table lists the faults of the first review, R1 to R9.
      - The offset is read at the gm1 inputs, as minus the mean of v(VGP,VGN) over the two static
        chopper phases, with gmin at 1e-15. A run fails when an output leaves +-0.3 V or an
        operating point falls back to a transient.
-     - trim bench, figures vos_untrimmed and vos_untrimmed_output side by side
+     - trim bench, figures vos_untrimmed (at vg) and vos_untrimmed_output (at the outputs) side by
+       side at every corner. For seed 12 at tt the reading at vg was 1.4471, 1.4481 and 1.4483 mV at
+       gmin 1e-12, 1e-15 and 1e-18, so it moves 0.07% for 1000 times less gmin. The output reading
+       fell from 0.94 to 0.23 mV over the same step and never meets it, because the static loop closes
+       through the pseudo-resistors and the zero-bias junctions, not through the capacitors.
    * - R2
      - A chopped transient that starts from a static operating point keeps minus the offset on
        Cin, which cancels the offset for seconds and hides the ripple.
      - blocker
      - Every chopped transient starts with RESET held through the operating point and
        released on the first chopping edge.
-     - tb, trim (ripple pass) and system benches; ripple_half_ratio
+     - tb, trim (ripple pass) and system benches; ripple_half_ratio. For seed 12 at tt with every FLP
+       at 0 (first-stage offset -1.448 mV), the ripple pass read 70.6 mV against 56.8 mV from
+       Vos Gm1/(2 fchop Cm) with Gm1 = 157 uS and Cm = 40 pF (24% apart), and 67.6 and 69.1 mV in the
+       two halves of its window.
    * - R3
      - Charge left on Cfb by the last comparison, or at power-up, becomes 12 to 14 mV of offset
        in the chopped domain, about 1 V of ripple, for seconds.
@@ -59,7 +66,8 @@ The following table lists the faults of the first review, R1 to R9.
      - With Cm switched out, cmfb1's loop gain grows with the enabled tails, so four slices lose
        about 20 degrees against one.
      - major
-     - cmfb1 switches a common-mode capacitor onto the first-stage outputs whenever Cm is out.
+     - As built, 3.5 pF MIM capacitors sit on O1P and O1N permanently and the tails are short, because the
+       normal-mode loop needed the same capacitance at ss_cold (doc/failures.rst, section 3).
      - rows pm_cm1_trim1, pm_cm1_trim2 and pm_cm1_trim4 (stab bench)
    * - R6
      - The kit draws mismatch for resistors and MIM capacitors in deck order, so a bench element
@@ -101,9 +109,13 @@ The next table lists the cases of the second reading and what became of each.
      - The leakage drop across the pseudo-resistors at 125 C has no limit. A seed can pass the
        static trimmed offset and the 0.2 ms ripple run, and still settle seconds later at an
        offset of several millivolts with ripple above 100 mV.
-     - The trim bench prints vos_settled, the phase-averaged static v(FBP,FBN) at the found code,
-       which is the offset that the chopped amplifier settles to.
-     - trim figure vos_settled
+     - Every junction on the virtual grounds sits at zero bias in a well tied to VCM (capnet and the
+       slice flip switches), so no leakage current flows into them and the drop does not build up.
+       The static v(FBP,FBN) is no measure of it here, because the zero-bias junctions and the
+       pseudo-resistor form a divider, and it reads about 1.5 times the offset. The trim bench
+       prints it as vos_settled, with vos_leak, for reading only.
+     - capnet block bench (vg leakage under 0.02 fA per side at 125 C), trim figures vos_leak
+       and vos_settled
    * - S2
      - cmfb2 was probed only in normal mode. With Cm out its load falls from about 45 pF to 5 pF
        and its crossover rises about nine times.

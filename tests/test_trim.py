@@ -59,6 +59,12 @@ def test_first_stage_offset_and_share():
     assert offset == pytest.approx(-1.0e-3) and share == pytest.approx(-0.2e-3)
 
 
+def test_output_offset_follows_the_feedback_chopper():
+    # The outputs swap sign between the phases while vg keeps its sign.
+    assert trim.output_offset(0.101, -0.101) == pytest.approx(-1.0e-3)
+    assert trim.output_offset(-0.0505, 0.0505) == pytest.approx(0.5e-3)
+
+
 def test_fixed_part_is_half_the_sum():
     assert trim.fixed_part(0.3e-3, -0.1e-3) == pytest.approx(0.1e-3)
     assert trim.fixed_part(-0.1e-3, 0.3e-3) == pytest.approx(0.1e-3)
