@@ -13,6 +13,11 @@ XHOME      := $(BUILD)/xhome
 KIT_LIB    := $(PDK_ROOT)/$(PDK)/libs.tech/combined/sky130.lib.spice
 STDCELLS   := $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
+# Simulator settings of the runs outside sign-off, as the kit and sign-off set
+# them. ngspice lowers trtol to 1 beside XSPICE devices, and the kit flip-flop
+# then passes D on a falling clock edge, which xtrtol undoes.
+SPICEINIT  := $(BUILD)/spiceinit/.spiceinit
+
 # Bench conditions
 CORNER     ?= tt
 VDD        ?= 1.8
@@ -21,6 +26,10 @@ SEED       ?= 7
 
 .PHONY: all netlist tb trim test pytest signoff clean
 all: netlist cosim
+
+$(SPICEINIT):
+	@mkdir -p $(dir $@)
+	@printf '%s\n' 'set ngbehavior=hsa' 'set ng_nomodcheck' 'set num_threads=1' 'set xtrtol=7' > $@
 
 include rtl/rtl.mk
 
@@ -50,7 +59,7 @@ $(NETLIST)/%.spice: cells/%.sch $(wildcard cells/*.sym) $(wildcard cells/*.sch) 
 # ----------------------------------------------------------------------------
 TB_RUN := $(BUILD)/tb/$(CORNER)_$(VDD)V_$(TEMP)C
 
-tb: netlist cosim
+tb: netlist cosim $(SPICEINIT)
 	@mkdir -p $(TB_RUN)
 	@{ echo "* tb at $(CORNER), $(VDD) V, $(TEMP) C"; \
 	  echo ".lib $(KIT_LIB) $(CORNER)"; \
@@ -59,8 +68,8 @@ tb: netlist cosim
 	  echo ".include $(STDCELLS)"; \
 	  sed 's|\$$ROOT|$(CURDIR)|g' spice/ccia.spice spice/hammer_slice.spice; \
 	  sed -e '1d' -e '/^\.include/d' -e 's/^\.param vdd=.*/.param vdd=$(VDD)/' benches/tb.sp; } > $(TB_RUN)/tb.sp
-	@printf 'set num_threads=1\nset xtrtol=7\n' > $(TB_RUN)/.spiceinit
-	cd $(TB_RUN) && OMP_NUM_THREADS=1 ngspice -b tb.sp > tb.log 2>&1 || { tail -20 tb.log; exit 1; }
+	cd $(TB_RUN) && SPICE_USERINIT_DIR=$(abspath $(dir $(SPICEINIT))) OMP_NUM_THREADS=1 \
+	  ngspice -b tb.sp > tb.log 2>&1 || { tail -20 tb.log; exit 1; }
 	@grep -E '^idd = ' $(TB_RUN)/tb.log
 	@$(PYTHON) benches/measure.py tb $(TB_RUN)
 
@@ -69,14 +78,14 @@ tb: netlist cosim
 # ----------------------------------------------------------------------------
 TRIM_RUN := $(BUILD)/trim/$(CORNER)_$(VDD)V_$(TEMP)C_seed$(SEED)
 
-trim: netlist cosim
+trim: netlist cosim $(SPICEINIT)
 	@mkdir -p $(TRIM_RUN)
 	@{ echo ".lib $(KIT_LIB) $(CORNER)_mm"; echo ".option seed=$(SEED)"; \
 	  echo ".temp $(TEMP)"; echo ".param vdd=$(VDD)"; } > $(TRIM_RUN)/header.spice
 	@cat $(patsubst %,$(NETLIST)/%.spice,$(CELLS)) > $(TRIM_RUN)/cells.spice
 	SIGNOFF_DIR=$(abspath $(TRIM_RUN)) SIGNOFF_HEADER=$(abspath $(TRIM_RUN))/header.spice \
 	  SIGNOFF_NETLIST=$(abspath $(TRIM_RUN))/cells.spice SIGNOFF_VDD=$(VDD) \
-	  $(PYTHON) benches/trim.py
+	  SPICE_USERINIT_DIR=$(abspath $(dir $(SPICEINIT))) $(PYTHON) benches/trim.py
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off

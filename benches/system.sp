@@ -49,9 +49,6 @@ cload_p outp 0 5p
 cload_n outn 0 5p
 
 .control
-* ngspice lowers trtol to 1 beside XSPICE devices, and the kit flip-flop then
-* passes D on a falling clock edge. xtrtol restores it.
-set xtrtol=7
 save v(outp) v(outn) v(sp) v(sn) v(done) v(sdo) v(tclk) v(vdd)
 tran 1u 5.5m
 wrdata system.txt v(outp)-v(outn) (v(outp)+v(outn))/2 v(sp)-v(sn) v(done) v(sdo) v(tclk) v(vdd)

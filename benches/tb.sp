@@ -44,9 +44,6 @@ cload_p outp 0 5p
 cload_n outn 0 5p
 
 .control
-* ngspice lowers trtol to 1 beside XSPICE devices, and the kit flip-flop then
-* passes D on a falling clock edge. xtrtol restores it.
-set xtrtol=7
 save v(outp) v(outn) v(sp) v(sn) i(vsup)
 tran 1u 3m
 meas tran isupply avg i(vsup) from=1m to=3m

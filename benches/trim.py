@@ -124,9 +124,6 @@ class Run:
         kit = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
         top = (ROOT / "spice/hammer_slice.spice").read_text().replace("$ROOT", str(ROOT))
         (self.folder / "hammer_slice.spice").write_text(top)
-        # ngspice lowers trtol to 1 beside XSPICE devices, and the kit flip-flop
-        # then passes D on a falling clock edge. xtrtol restores it.
-        (self.folder / ".spiceinit").write_text("set num_threads=1\nset xtrtol=7\n")
         self.common = [f".include {self.header}", f".include {self.netlist}", f".include {kit}",
                        f".include {ROOT / 'spice/ccia.spice'}", f".include {self.folder / 'hammer_slice.spice'}",
                        f".include {ROOT / 'benches/offset_rig.spice'}"]

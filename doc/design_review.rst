@@ -34,7 +34,7 @@ The following table lists the faults of the first review, R1 to R9.
        chopper phases, with gmin at 1e-15. A run fails when an output leaves +-0.3 V or an
        operating point falls back to a transient.
      - trim bench, figures vos_untrimmed (at vg) and vos_untrimmed_output (at the outputs) side by
-       side at every corner. For seed 12 at tt the reading at vg was 1.4471, 1.4481 and 1.4483 mV at
+       side at every corner. In run gmin-seed12 (README section 4) the reading at vg was 1.4471, 1.4481 and 1.4483 mV at
        gmin 1e-12, 1e-15 and 1e-18, so it moves 0.07% for 1000 times less gmin. The output reading
        fell from 0.94 to 0.23 mV over the same step and never meets it, because the static loop closes
        through the pseudo-resistors and the zero-bias junctions, not through the capacitors.
@@ -44,8 +44,8 @@ The following table lists the faults of the first review, R1 to R9.
      - blocker
      - Every chopped transient starts with RESET held through the operating point and
        released on the first chopping edge.
-     - tb, trim (ripple pass) and system benches; ripple_half_ratio. For seed 12 at tt with every FLP
-       at 0 (first-stage offset -1.448 mV), the ripple pass read 70.6 mV against 56.8 mV from
+     - tb, trim (ripple pass) and system benches; ripple_half_ratio. In run ripple-flp0-seed12 (seed
+       12 at tt, every FLP at 0, first-stage offset -1.448 mV) the ripple pass read 70.6 mV against 56.8 mV from
        Vos Gm1/(2 fchop Cm) with Gm1 = 157 uS and Cm = 40 pF (24% apart), and 67.6 and 69.1 mV in the
        two halves of its window.
    * - R3
@@ -61,7 +61,8 @@ The following table lists the faults of the first review, R1 to R9.
      - blocker
      - A budget of 0.1 mV RMS at every corner, few and balanced junctions on the virtual
        grounds, and the model carries it.
-     - trim bench figures vos_fixed and vos_leak at every corner
+     - trim bench figures vos_fixed and vos_leak at every corner. vos_fixed stayed within 8.4 uV
+       over the 64 seeds of run signoff-7239df6, the largest at ss_cold. vos_leak reads the divider of row S1, not leakage.
    * - R5
      - With Cm switched out, cmfb1's loop gain grows with the enabled tails, so four slices lose
        about 20 degrees against one.
@@ -74,23 +75,27 @@ The following table lists the faults of the first review, R1 to R9.
        ahead of the amplifier gives another deck other devices for the same seed.
      - major
      - The trim and model decks include one file that instantiates the amplifier first.
-     - goal model_draws, once the model bench exists
+     - the trim decks include benches/offset_rig.spice; goal model_draws, once the model bench
+       exists
    * - R7
      - A kit flip-flop input resting on OUTP at mid-supply conducts several microamperes.
      - major
      - The decision flip-flop is fed through a kit NAND2 of OUTP and TEST.
-     - row idd at tt (tb bench)
+     - row idd at tt (tb bench), 15.5 uA in run signoff-7239df6. The operating point of the
+       decision path alone with OUTP at VDD/2 and TEST low was not run.
    * - R8
      - 64 trim runs, four system runs and four tb runs exceed the 30-minute aim of CI.
      - major
      - One trim run under 120 s, system under 6 minutes, tb under 4, and planted circuit faults
        aimed at rows that run once a corner.
-     - run times recorded in the README
+     - run times recorded in README section 4. In run signoff-7239df6 the trim, tb and system
+       benches were over their budgets (151 s, 437 s and 817 s at worst, all at ff_cold), and
+       make test took 32 minutes. Still open.
    * - R9
      - With Cm at its low MIM corner and fast transistors the loop crosses over near fchop/2.
      - minor
      - Cm is 40 pF per side, and one parasitic estimate of 1.5 pF at the virtual grounds is used.
-     - figure fc_diff_hz of the stab bench at every corner
+     - figure fc_diff_hz of the stab bench at every corner, 4.4 to 7.1 kHz in run signoff-7239df6
 
 3. Cases from the second reading
 ================================
@@ -111,14 +116,17 @@ The next table lists the cases of the second reading and what became of each.
        offset of several millivolts with ripple above 100 mV.
      - Every junction on the virtual grounds sits at zero bias in a well tied to VCM (capnet and the
        slice flip switches), so no leakage current flows into them and the drop does not build up.
-       The static v(FBP,FBN) is no measure of it here, because the zero-bias junctions and the
-       pseudo-resistor form a divider, and it reads about 1.5 times the offset. The trim bench
-       prints it as vos_settled, with vos_leak, for reading only.
-     - capnet block bench (vg leakage under 0.02 fA per side at 125 C), trim figures vos_leak
-       and vos_settled
+       The static v(FBP,FBN) is no measure of it here. The zero-bias junctions and the
+       pseudo-resistor form a divider, so in a static operating point it reads 14 to 80 times the
+       trimmed offset, while in chopped operation the feedback plates average to zero and the
+       divider pulls vg towards VCM. The trim bench prints it as vos_settled, with vos_leak, for
+       reading only, and no row is kept on it.
+     - capnet in the block benches (README section 4): vg leakage under 0.02 fA per side at
+       125 C with every node at VCM
    * - S2
      - cmfb2 was probed only in normal mode. With Cm out its load falls from about 45 pF to 5 pF
        and its crossover rises about nine times.
      - The stab bench also probes cmfb2 in trim mode with Cm out and EQ closed, and pm_cm2_deg is
        the lower of the two margins.
-     - row pm_cm2 (stab bench)
+     - row pm_cm2 (stab bench). In run signoff-7239df6 the trim-mode margin was the lower one at
+       every corner, 82.7 degrees at worst (ss_cold), against 104 degrees in normal mode.

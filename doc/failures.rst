@@ -117,4 +117,7 @@ takes each figure as the middle point of a three-point linear sweep.
 ------------------------------------------
 
 With a 100 ns print step, ngspice held its largest time step to 100 ns, and the 3 ms closed-loop
-testbench took 5.6 minutes at tt against 4. The print step is now 1 us.
+testbench took 5.6 minutes at tt against a budget of 4. With a 1 us print step it took 3.0
+minutes with one other run beside it, and 4.2 minutes with eight runs in parallel in run
+signoff-7239df6, where it took 7.3 minutes at ff_cold. The testbench, the system bench and the
+trim bench are still over their budgets (README section 4).

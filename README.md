@@ -57,7 +57,34 @@ kit's models at the corners of signoff/hammer_slice.limits.toml: tt (1.8 V, 27 C
 (1.62 V, 125 C), ss_cold (1.62 V, -40 C) and ff_cold (1.98 V, -40 C). Each row names the run that
 made it.
 
-RESULTS_TABLE
+The next table gives each binding row with its worst figure over the corners, and the stretch
+rows after them. Every figure is from the run signoff-7239df6 of section 4.
+
+| row | limit | worst figure | where | view |
+|---|---|---|---|---|
+| 1. offset ratio, untrimmed to trimmed RMS, 16 seeds | at least 2.5 at every corner | 3.48 (tt 3.75, ss_cold 3.90, ff_cold 4.02) | ss_hot | schematic |
+| 2. worst trimmed first-stage offset, 16 seeds | at most 2 mV | 0.527 mV | ss_hot, seed 12 | schematic |
+| 3. output ripple at fchop, worst of 16 trimmed seeds | at most 100 mV | 41.1 mV | ss_hot, seed 12 | schematic (row asks for the extracted first stage) |
+| 4. closed-loop gain at 500 Hz | 39.6 to 40.4 dB | 40.33 dB (least 39.81 dB) | ss_cold | schematic (row asks for the extracted first stage) |
+| 5. phase margin, differential loop | at least 50 deg | 86.7 deg | ss_hot | schematic |
+| 5. phase margin, cmfb1, eight slices | at least 50 deg | 66.0 deg | ss_cold | schematic |
+| 5. phase margin, cmfb1, Cm out, one / two / four slices | at least 50 deg | 84.2 / 78.7 / 68.7 deg | ss_cold | schematic |
+| 5. phase margin, cmfb2, lower of normal and trim mode | at least 50 deg | 82.7 deg | ss_cold | schematic |
+| 6. input noise at 50 kHz | at most 45 nV/rtHz | 27.7 nV/rtHz | ss_hot | schematic, .noise estimate with the choppers static |
+| 7. supply current | at most 20 uA | 15.5 uA | tt | schematic |
+| function_tt, gain after power-up and the on-chip trim | 39.6 to 40.4 dB | 39.87 dB | tt | schematic |
+| function, the same at every corner | 39.6 to 40.4 dB | 40.23 dB (least 39.80 dB) | ss_cold | schematic |
+| startup_cm, output common mode 200 us after the ramp | at most 50 mV | 7.5 mV | ss_cold | schematic |
+| startup_ripple / startup_diff | at most 100 / 50 mV | 41 nV / 2.7 nV | ss_cold / tt | schematic |
+| function_ripple, ripple after DONE with the found code | at most 100 mV | 2.2 mV | ss_cold | schematic |
+| stretch: offset ratio | at least 4 | 3.48 | ss_hot | schematic |
+| stretch: input noise at 50 kHz | at most 30 nV/rtHz | 27.7 nV/rtHz | ss_hot | schematic |
+
+The differential loop crosses over between 4.4 kHz (ss_hot) and 7.1 kHz (ff_cold). At ss_cold
+the chopped gain of 40.33 dB (103.9) lies 5% above the static closed-loop gain of 98.6 at
+500 Hz (run static-gain), which leaves 0.07 dB to the limit. Its cause is not found yet.
+
+The model rows, the logic bench, the flow, the layout and the planted faults are not built yet.
 
 Rows that are not met, and parts that are not built, stand in signoff/pending with their
 reasons.
@@ -78,4 +105,29 @@ the pending list.
 `make trim` also takes `VDD` and `TEMP`, at which the offsets are read after the trim at 27 C
 and 1.8 V.
 
-RUN_TIMES
+## 4. Recorded runs
+
+Each figure quoted in the project's documents comes from one of the runs in the next table.
+
+| run | what was run | date |
+|---|---|---|
+| signoff-7239df6 | `make test` at commit 7239df6: `signoff run signoff/hammer_slice.toml`, every bench at every corner, 16 seeds per corner in the trim bench | 2026-12-23 |
+| gmin-seed12 | the two offset decks of the trim bench for seed 12 at tt, run again at gmin 1e-12, 1e-15 and 1e-18 | 2026-12-23 |
+| ripple-flp0-seed12 | the ripple deck of the trim bench for seed 12 at tt, run again with every FLP at 0 | 2026-12-23 |
+| static-gain | the noise bench at tt and ss_cold, run again as an AC analysis at 500 Hz | 2026-12-23 |
+| block benches | first-cut benches of each leaf cell at the four corners, kept only in scratch folders, not in the repository | 2026-12-23 |
+
+The next table gives the wall time of each bench in signoff-7239df6, with eight runs in parallel
+on eight cores, against the budgets of the plan. The whole `make test` took 32 minutes, over
+the 30-minute aim.
+
+| bench | tt | ss_hot | ss_cold | ff_cold | budget |
+|---|---|---|---|---|---|
+| trim, slowest of 16 seeds | 148 s | 139 s | 127 s | 151 s | 120 s |
+| tb | 253 s | 253 s | 208 s | 437 s | 240 s |
+| system | 359 s | 332 s | 340 s | 817 s | 360 s |
+| stab | 17 s | 33 s | 20 s | 23 s | |
+| noise | | 5 s | | | |
+
+The trim bench, the testbench and the system bench are over their budgets, the last two most at
+ff_cold. This is an open item.
