@@ -1,11 +1,6 @@
 # ============================================================================
 # measure.py  figures from the waveforms that the benches write
 # ============================================================================
-"""Gain, ripple and loop figures from ngspice wrdata files.
-
-Each bench deck writes its vectors with wrdata into its run folder, and this
-script prints the figures as "name = number" lines.
-"""
 import math
 import sys
 from pathlib import Path
@@ -183,12 +178,16 @@ STAB_PROBES = ("diff", "cm1", "cm2", "cm1_trim1", "cm1_trim2", "cm1_trim4", "cm2
 
 
 def loop_gain(folder, name):
-    """T from the voltage run (v(driver), v(load)) and the current run (i(driver), i(load))."""
+    """T from the voltage run and the current run of one probe.
+
+    The voltage file holds v(driver side) and v(load side), the current file the
+    current from the driver into the probe and from the probe into the load.
+    """
     frequency, (driver, load) = read_wrdata(folder / f"stab_{name}_v.txt", 2, True)
-    again, (into_driver, into_load) = read_wrdata(folder / f"stab_{name}_i.txt", 2, True)
+    again, (driver_current, load_current) = read_wrdata(folder / f"stab_{name}_i.txt", 2, True)
     if len(again) != len(frequency) or not np.allclose(again, frequency):
         raise MeasureError(f"stab_{name}: the two injections differ in frequency")
-    return frequency, middlebrook(-driver / load, -into_driver / into_load)
+    return frequency, middlebrook(-driver / load, -driver_current / load_current)
 
 
 def stab(folder):

@@ -1,13 +1,6 @@
 # ============================================================================
 # trim.py  production trim on transistors, then offsets and ripple
 # ============================================================================
-"""The trim bench of hammer-slice, one corner and one seed a run.
-
-The code is found at 27 C and 1.8 V in the corner's process, through the
-cosimulated trim logic. The offsets are then read at the corner's supply and
-temperature from static operating points, and the ripple from a short chopped
-transient that starts from reset.
-"""
 import math
 import os
 import re

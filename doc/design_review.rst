@@ -37,7 +37,9 @@ The following table lists the faults of the first review, R1 to R9.
        side at every corner. In run gmin-seed12 (README section 4) the reading at vg was 1.4471, 1.4481 and 1.4483 mV at
        gmin 1e-12, 1e-15 and 1e-18, so it moves 0.07% for 1000 times less gmin. The output reading
        fell from 0.94 to 0.23 mV over the same step and never meets it, because the static loop closes
-       through the pseudo-resistors and the zero-bias junctions, not through the capacitors.
+       through the pseudo-resistors and the zero-bias junctions, not through the capacitors. In run
+       ci-ee4c0cf, seed 1 read -94.4 uV at vg against 5.9 uV at the outputs at tt, and -110.3 uV
+       against -70.4 uV at ss_cold.
    * - R2
      - A chopped transient that starts from a static operating point keeps minus the offset on
        Cin, which cancels the offset for seconds and hides the ripple.
@@ -61,8 +63,8 @@ The following table lists the faults of the first review, R1 to R9.
      - blocker
      - A budget of 0.1 mV RMS at every corner, few and balanced junctions on the virtual
        grounds, and the model carries it.
-     - trim bench figures vos_fixed and vos_leak at every corner. vos_fixed stayed within 8.4 uV
-       over the 64 seeds of run signoff-7239df6, the largest at ss_cold. vos_leak reads the divider of row S1, not leakage.
+     - trim bench figures vos_fixed and vos_leak at every corner. vos_fixed stayed within 8.2 uV
+       over the 64 seeds of run ci-ee4c0cf. vos_leak reads the divider of row S1, not leakage.
    * - R5
      - With Cm switched out, cmfb1's loop gain grows with the enabled tails, so four slices lose
        about 20 degrees against one.
@@ -81,21 +83,21 @@ The following table lists the faults of the first review, R1 to R9.
      - A kit flip-flop input resting on OUTP at mid-supply conducts several microamperes.
      - major
      - The decision flip-flop is fed through a kit NAND2 of OUTP and TEST.
-     - row idd at tt (tb bench), 15.5 uA in run signoff-7239df6. The operating point of the
+     - row idd at tt (tb bench), 15.5 uA in run ci-ee4c0cf. The operating point of the
        decision path alone with OUTP at VDD/2 and TEST low was not run.
    * - R8
      - 64 trim runs, four system runs and four tb runs exceed the 30-minute aim of CI.
      - major
      - One trim run under 120 s, system under 6 minutes, tb under 4, and planted circuit faults
        aimed at rows that run once a corner.
-     - run times recorded in README section 4. In run signoff-7239df6 the trim, tb and system
-       benches were over their budgets (151 s, 437 s and 817 s at worst, all at ff_cold), and
-       make test took 32 minutes. Still open.
+     - run times recorded in README section 4. In run ci-ee4c0cf the trim, tb and system
+       benches were over their budgets (160 s, 470 s and 770 s at worst, all at ff_cold), and
+       .ci/run took 31 minutes. Still open.
    * - R9
      - With Cm at its low MIM corner and fast transistors the loop crosses over near fchop/2.
      - minor
      - Cm is 40 pF per side, and one parasitic estimate of 1.5 pF at the virtual grounds is used.
-     - figure fc_diff_hz of the stab bench at every corner, 4.4 to 7.1 kHz in run signoff-7239df6
+     - figure fc_diff_hz of the stab bench at every corner, 4.4 to 7.1 kHz in run ci-ee4c0cf
 
 3. Cases from the second reading
 ================================
@@ -128,5 +130,5 @@ The next table lists the cases of the second reading and what became of each.
        and its crossover rises about nine times.
      - The stab bench also probes cmfb2 in trim mode with Cm out and EQ closed, and pm_cm2_deg is
        the lower of the two margins.
-     - row pm_cm2 (stab bench). In run signoff-7239df6 the trim-mode margin was the lower one at
+     - row pm_cm2 (stab bench). In run ci-ee4c0cf the trim-mode margin was the lower one at
        every corner, 82.7 degrees at worst (ss_cold), against 104 degrees in normal mode.

@@ -121,3 +121,13 @@ testbench took 5.6 minutes at tt against a budget of 4. With a 1 us print step i
 minutes with one other run beside it, and 4.2 minutes with eight runs in parallel in run
 signoff-7239df6, where it took 7.3 minutes at ff_cold. The testbench, the system bench and the
 trim bench are still over their budgets (README section 4).
+
+6.3 The trim bench ran without the kit's compatibility mode
+-----------------------------------------------------------
+
+The trim bench wrote a .spiceinit of its own into each run folder, and ngspice then read that
+file in place of the sign-off's, which sets the kit's `ngbehavior=hsa`. Its decks ran with "No
+compatibility mode selected", while every other bench ran with it, and the mismatch draws of a
+seed differed between the two modes (run signoff-7239df6 against ci-ee4c0cf). The bench now takes
+the simulator settings of the run that starts it, and `make tb` and `make trim` give ngspice the
+kit's two settings with xtrtol and one thread.

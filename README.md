@@ -58,13 +58,13 @@ kit's models at the corners of signoff/hammer_slice.limits.toml: tt (1.8 V, 27 C
 made it.
 
 The next table gives each binding row with its worst figure over the corners, and the stretch
-rows after them. Every figure is from the run signoff-7239df6 of section 4.
+rows after them. Every figure is from the run ci-ee4c0cf of section 4.
 
 | row | limit | worst figure | where | view |
 |---|---|---|---|---|
-| 1. offset ratio, untrimmed to trimmed RMS, 16 seeds | at least 2.5 at every corner | 3.48 (tt 3.75, ss_cold 3.90, ff_cold 4.02) | ss_hot | schematic |
-| 2. worst trimmed first-stage offset, 16 seeds | at most 2 mV | 0.527 mV | ss_hot, seed 12 | schematic |
-| 3. output ripple at fchop, worst of 16 trimmed seeds | at most 100 mV | 41.1 mV | ss_hot, seed 12 | schematic (row asks for the extracted first stage) |
+| 1. offset ratio, untrimmed to trimmed RMS, 16 seeds | at least 2.5 at every corner | 2.66 (tt 3.94, ss_hot 2.76, ff_cold 3.39) | ss_cold | schematic |
+| 2. worst trimmed first-stage offset, 16 seeds | at most 2 mV | 0.618 mV | ss_hot, seed 6 | schematic |
+| 3. output ripple at fchop, worst of 16 trimmed seeds | at most 100 mV | 36.6 mV | ss_hot, seed 13 | schematic (row asks for the extracted first stage) |
 | 4. closed-loop gain at 500 Hz | 39.6 to 40.4 dB | 40.33 dB (least 39.81 dB) | ss_cold | schematic (row asks for the extracted first stage) |
 | 5. phase margin, differential loop | at least 50 deg | 86.7 deg | ss_hot | schematic |
 | 5. phase margin, cmfb1, eight slices | at least 50 deg | 66.0 deg | ss_cold | schematic |
@@ -77,8 +77,12 @@ rows after them. Every figure is from the run signoff-7239df6 of section 4.
 | startup_cm, output common mode 200 us after the ramp | at most 50 mV | 7.5 mV | ss_cold | schematic |
 | startup_ripple / startup_diff | at most 100 / 50 mV | 41 nV / 2.7 nV | ss_cold / tt | schematic |
 | function_ripple, ripple after DONE with the found code | at most 100 mV | 2.2 mV | ss_cold | schematic |
-| stretch: offset ratio | at least 4 | 3.48 | ss_hot | schematic |
+| stretch: offset ratio | at least 4 | 2.66 | ss_cold | schematic |
 | stretch: input noise at 50 kHz | at most 30 nV/rtHz | 27.7 nV/rtHz | ss_hot | schematic |
+
+The untrimmed first-stage offset is 0.46 to 0.51 mV RMS over the corners. The trim is found at
+27 C and 1.8 V, so the ratio is lowest at the two slow corners, whose temperatures lie furthest
+from it.
 
 The differential loop crosses over between 4.4 kHz (ss_hot) and 7.1 kHz (ff_cold). At ss_cold
 the chopped gain of 40.33 dB (103.9) lies 5% above the static closed-loop gain of 98.6 at
@@ -111,23 +115,24 @@ Each figure quoted in the project's documents comes from one of the runs in the 
 
 | run | what was run | date |
 |---|---|---|
-| signoff-7239df6 | `make test` at commit 7239df6: `signoff run signoff/hammer_slice.toml`, every bench at every corner, 16 seeds per corner in the trim bench | 2026-12-23 |
-| gmin-seed12 | the two offset decks of the trim bench for seed 12 at tt, run again at gmin 1e-12, 1e-15 and 1e-18 | 2026-12-23 |
-| ripple-flp0-seed12 | the ripple deck of the trim bench for seed 12 at tt, run again with every FLP at 0 | 2026-12-23 |
+| ci-ee4c0cf | `.ci/run` in a fresh clone of commit ee4c0cf with an empty HOME: `make test`, which runs `signoff run signoff/hammer_slice.toml`, every bench at every corner, 16 seeds per corner in the trim bench | 2026-12-23 |
+| signoff-7239df6 | `make test` at commit 7239df6, where the trim bench still ran without the kit's compatibility mode (doc/failures.rst, section 6.3) | 2026-12-23 |
+| gmin-seed12 | at commit 7239df6, the two offset decks of the trim bench for seed 12 at tt, run again at gmin 1e-12, 1e-15 and 1e-18 | 2026-12-23 |
+| ripple-flp0-seed12 | at commit 7239df6, the ripple deck of the trim bench for seed 12 at tt, run again with every FLP at 0 | 2026-12-23 |
 | static-gain | the noise bench at tt and ss_cold, run again as an AC analysis at 500 Hz | 2026-12-23 |
 | block benches | first-cut benches of each leaf cell at the four corners, kept only in scratch folders, not in the repository | 2026-12-23 |
 
-The next table gives the wall time of each bench in signoff-7239df6, with eight runs in parallel
-on eight cores, against the budgets of the plan. The whole `make test` took 32 minutes, over
-the 30-minute aim.
+The next table gives the wall time of each bench in ci-ee4c0cf, with eight runs in parallel on
+eight cores, against the budgets of the plan. The whole of `.ci/run` took 31 minutes, over the
+30-minute aim.
 
 | bench | tt | ss_hot | ss_cold | ff_cold | budget |
 |---|---|---|---|---|---|
-| trim, slowest of 16 seeds | 148 s | 139 s | 127 s | 151 s | 120 s |
-| tb | 253 s | 253 s | 208 s | 437 s | 240 s |
-| system | 359 s | 332 s | 340 s | 817 s | 360 s |
-| stab | 17 s | 33 s | 20 s | 23 s | |
-| noise | | 5 s | | | |
+| trim, slowest of 16 seeds | 145 s | 148 s | 149 s | 160 s | 120 s |
+| tb | 273 s | 283 s | 258 s | 470 s | 240 s |
+| system | 396 s | 345 s | 364 s | 770 s | 360 s |
+| stab | 17 s | 28 s | 18 s | 20 s | |
+| noise | | 6 s | | | |
 
 The trim bench, the testbench and the system bench are over their budgets, the last two most at
 ff_cold. This is an open item.
