@@ -59,14 +59,14 @@ $(NETLIST)/%.spice: cells/%.sch $(wildcard cells/*.sym) $(wildcard cells/*.sch) 
 # ----------------------------------------------------------------------------
 TB_RUN := $(BUILD)/tb/$(CORNER)_$(VDD)V_$(TEMP)C
 
-tb: netlist cosim $(SPICEINIT)
+tb: netlist cosim $(COSIM)/hammer_slice.spice $(SPICEINIT)
 	@mkdir -p $(TB_RUN)
 	@{ echo "* tb at $(CORNER), $(VDD) V, $(TEMP) C"; \
 	  echo ".lib $(KIT_LIB) $(CORNER)"; \
 	  echo ".temp $(TEMP)"; \
 	  for cell in $(CELLS); do echo ".include $(CURDIR)/$(NETLIST)/$$cell.spice"; done; \
 	  echo ".include $(STDCELLS)"; \
-	  sed 's|\$$ROOT|$(CURDIR)|g' spice/ccia.spice spice/hammer_slice.spice; \
+	  cat spice/ccia.spice $(COSIM)/hammer_slice.spice; \
 	  sed -e '1d' -e '/^\.include/d' -e 's/^\.param vdd=.*/.param vdd=$(VDD)/' benches/tb.sp; } > $(TB_RUN)/tb.sp
 	cd $(TB_RUN) && SPICE_USERINIT_DIR=$(abspath $(dir $(SPICEINIT))) OMP_NUM_THREADS=1 \
 	  ngspice -b tb.sp > tb.log 2>&1 || { tail -20 tb.log; exit 1; }
