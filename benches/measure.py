@@ -238,6 +238,116 @@ def serial_code(time, data, clock, done, vdd, bits=8):
     return int("".join("1" if level > vdd / 2 else "0" for level in levels), 2)
 
 
+# ----------------------------------------------------------------------------
+# Decision path
+# ----------------------------------------------------------------------------
+
+WRONG_THRESHOLD = 20e-3
+LATE_LIMIT      = 50e-9
+EDGE_SLACK      = 5e-9
+COMPARISONS     = 14
+
+
+def logic_levels(time, value, instants, vdd, name):
+    """Logic level of a signal at each instant; a level between 20% and 80% of vdd fails."""
+    levels = np.interp(instants, time, value)
+    middle = (levels > 0.2 * vdd) & (levels < 0.8 * vdd)
+    if np.any(middle):
+        raise MeasureError(f"{name} sits at {levels[middle][0]:.3f} V, between logic levels, at {instants[middle][0]:.6g} s")
+    return (levels > vdd / 2).astype(int)
+
+
+def deciding_edges(time, clock, eq, vdd):
+    """Rising clock edges that close an integration cycle.
+
+    Such a cycle has EQ low, and the cycles before and after it EQ high, which
+    leaves out the cycles after DONE. EQ is read in the middle of each cycle,
+    away from the edges where it changes.
+    """
+    rises = crossings(time, clock, vdd / 2)
+    if len(rises) < 4:
+        raise MeasureError(f"the trim clock rises only {len(rises)} times")
+    middles = (rises[:-1] + rises[1:]) / 2
+    shorted = logic_levels(time, eq, middles, vdd, "EQ")
+    closing = [index + 1 for index in range(1, len(middles) - 1)
+               if shorted[index - 1] and not shorted[index] and shorted[index + 1]]
+    return rises[closing], rises
+
+
+def comparisons(time, o1, clock, eq, decision, vdd):
+    """One record per comparison: edge, v(O1P,O1N) there, and the decision.
+
+    The decision is read at the falling edge after the deciding edge and again
+    at the next rising edge, where trim_ctrl takes it.
+    """
+    edges, rises = deciding_edges(time, clock, eq, vdd)
+    falls = crossings(time, clock, vdd / 2, rising=False)
+    records = []
+    for index, edge in enumerate(edges):
+        later_falls = falls[falls > edge]
+        later_rises = rises[rises > edge]
+        if len(later_falls) == 0 or len(later_rises) == 0:
+            raise MeasureError(f"comparison {index} at {edge:.6g} s has no following clock edges")
+        held = logic_levels(time, decision, later_falls[:1], vdd, "decision")[0]
+        taken = logic_levels(time, decision, later_rises[:1], vdd, "decision")[0]
+        records.append({"index": index, "time": float(edge), "o1": float(np.interp(edge, time, o1)),
+                        "held": int(held), "decision": int(taken)})
+    return records
+
+
+def wrong_decisions(records, threshold=WRONG_THRESHOLD):
+    """Decisions against the sign of v(O1P,O1N) where its magnitude exceeds the threshold.
+
+    O1P above O1N raises OUTP over OUTN in phase 1 and must give a decision of 1.
+    A decision that changes between the falling edge and the edge that takes
+    it also counts.
+    """
+    wrong = 0
+    for record in records:
+        expected = int(record["o1"] > 0)
+        if record["held"] != record["decision"]:
+            wrong += 1
+        elif abs(record["o1"]) > threshold and record["decision"] != expected:
+            wrong += 1
+    return wrong
+
+
+def late_changes(time, value, edges, vdd, limit=LATE_LIMIT, slack=EDGE_SLACK):
+    """Crossings of vdd/2, either way, more than the limit after the latest edge before them.
+
+    An edge is taken at its mid-level crossing. A change that the simulator
+    puts within the slack before it, because its steps straddle the edge,
+    belongs to that edge.
+    """
+    changes = np.sort(np.concatenate([crossings(time, value, vdd / 2), crossings(time, value, vdd / 2, rising=False)]))
+    late = 0
+    for change in changes:
+        before = edges[edges <= change + slack]
+        if len(before) == 0 or change - before[-1] > limit:
+            late += 1
+    return late
+
+
+def decision_figures(time, o1, clock, eq, decision, vdd):
+    """Records, wrong decisions and late decisions of one search.
+
+    The decision is the latch output, which may change only just after a
+    deciding edge, since the latch fires on no other edge.
+    """
+    records = comparisons(time, o1, clock, eq, decision, vdd)
+    if len(records) != COMPARISONS:
+        raise MeasureError(f"{len(records)} comparisons found, {COMPARISONS} expected")
+    late = late_changes(time, decision, np.array([record["time"] for record in records]), vdd)
+    return records, wrong_decisions(records), late
+
+
+def write_decisions(path, records):
+    lines = ["# index  time_s  v_o1_V  held  decision"]
+    lines += [f"{record['index']:2d}  {record['time']:.9e}  {record['o1']:+.6e}  {record['held']}  {record['decision']}"
+              for record in records]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
 def window_mean(time, value, start, stop):
     grid, trace = uniform(time, value, start, stop, 2000)
     return float(trace.mean())
@@ -247,8 +357,12 @@ STARTUP_TIME = 220e-6
 
 
 def system(folder):
-    time, (diff, common, source, done, data, clock, supply) = read_wrdata(folder / "system.txt", 7)
+    time, (diff, common, source, done, data, clock, supply, o1, eq, decision) = read_wrdata(folder / "system.txt", 10)
     vdd = supply[-1]
+    records, wrong, late = decision_figures(time, o1, clock, eq, decision, vdd)
+    write_decisions(folder / "decisions.log", records)
+    yield "wrong_decisions", wrong
+    yield "late_decisions", late
     period = 1 / CHOP_FREQUENCY
     yield "startup_cm_err", abs(window_mean(time, common, STARTUP_TIME - period, STARTUP_TIME) - vdd / 2)
     yield "startup_diff", abs(window_mean(time, diff, STARTUP_TIME - period, STARTUP_TIME))

@@ -50,7 +50,8 @@ cload_n outn 0 5p
 
 .control
 save v(outp) v(outn) v(sp) v(sn) v(done) v(sdo) v(tclk) v(vdd)
+save v(xdut.xcore.xcore.o1p) v(xdut.xcore.xcore.o1n) v(xdut.eq) v(xdut.decision)
 tran 1u 5.5m
-wrdata system.txt v(outp)-v(outn) (v(outp)+v(outn))/2 v(sp)-v(sn) v(done) v(sdo) v(tclk) v(vdd)
+wrdata system.txt v(outp)-v(outn) (v(outp)+v(outn))/2 v(sp)-v(sn) v(done) v(sdo) v(tclk) v(vdd) v(xdut.xcore.xcore.o1p)-v(xdut.xcore.xcore.o1n) v(xdut.eq) v(xdut.decision)
 .endc
 .end

@@ -43,10 +43,15 @@ xdut vdd 0 inp inn outp outn ibias chop_clk tclk rst_n test done sdo
 cload_p outp 0 5p
 cload_n outn 0 5p
 
+* Trapezoidal integration rings on the 10 pF input plates, whose time constant
+* is far below the 1 us step, and reads the chopped gain 5% high at ss_cold.
+* Gear integration does not ring.
+.option method=gear
+
 .control
 save v(outp) v(outn) v(sp) v(sn) i(vsup)
-tran 1u 3m
-meas tran isupply avg i(vsup) from=1m to=3m
+tran 1u 2.5m
+meas tran isupply avg i(vsup) from=0.5m to=2.5m
 let idd = -isupply
 echo "idd = $&idd"
 wrdata tb.txt v(outp,outn) v(sp,sn)

@@ -26,6 +26,11 @@ OFFSET_GMIN     = 1e-15
 NOISE_GAIN      = 101.0
 CORE            = "xdut.xcore.xcore"
 CODE_NETS       = [f"xdut.flps{bit}" for bit in range(8)]
+TRIM_CONDITION  = [f".temp {TRIM_TEMP}", f".param vdd={TRIM_VDD}"]
+
+# Decision path, in the column order of search.txt
+DECISION_NETS    = ["tclk", "xdut.eq", "xdut.decision", f"{CORE}.o1p", f"{CORE}.o1n"]
+DECISION_VECTORS = ["v(tclk)", "v(xdut.eq)", "v(xdut.decision)", f"v({CORE}.o1p)-v({CORE}.o1n)"]
 
 
 class TrimError(Exception):
@@ -141,19 +146,23 @@ def bits(code):
 
 
 def trim(run):
-    """The search at 27 C and 1.8 V; returns the code on the slices."""
+    """The search at 27 C and 1.8 V; returns the code on the slices and the decision figures."""
     measures = [f"meas tran level{bit} find v({net}) at={TRIM_STOP - 5e-6}" for bit, net in enumerate(CODE_NETS)]
-    control = [f"save v(done) {' '.join(f'v({net})' for net in CODE_NETS)}",
-               f"tran 1u {TRIM_STOP}", *measures, f"meas tran done_level find v(done) at={TRIM_STOP - 5e-6}"]
-    log = run.deck("search", {"test": 1, "tclk_high": 1, "clk_low": 0, "clk_high": 1},
-                   control, extra=[f".temp {TRIM_TEMP}", f".param vdd={TRIM_VDD}"])
+    control = [f"save v(done) {' '.join(f'v({net})' for net in CODE_NETS)} {' '.join(f'v({net})' for net in DECISION_NETS)}",
+               f"tran 1u {TRIM_STOP}", *measures, f"meas tran done_level find v(done) at={TRIM_STOP - 5e-6}",
+               f"wrdata search.txt {' '.join(DECISION_VECTORS)}"]
+    log = run.deck("search", {"test": 1, "tclk_high": 1, "clk_low": 0, "clk_high": 1}, control, extra=TRIM_CONDITION)
     found = values(log, [f"level{bit}" for bit in range(8)] + ["done_level"])
     if found["done_level"] < 0.8 * TRIM_VDD:
         raise TrimError(f"DONE is at {found['done_level']:.3f} V when the search should have ended")
-    return code_from_levels([found[f"level{bit}"] for bit in range(8)], TRIM_VDD)
+    code = code_from_levels([found[f"level{bit}"] for bit in range(8)], TRIM_VDD)
+    time, (clock, eq, decision, o1) = measure.read_wrdata(run.folder / "search.txt", len(DECISION_VECTORS))
+    records, wrong, late = measure.decision_figures(time, o1, clock, eq, decision, TRIM_VDD)
+    measure.write_decisions(run.folder / "decisions.log", records)
+    return code, wrong, late
 
 
-def static_offset(run, code, vdd, label):
+def static_offset(run, code, vdd, label, extra=()):
     """First-stage offset, its second-stage share, and the feedback-plate reading for one code."""
     readings = {}
     for phase, level in (("phase1", 1), ("phase2", 0)):
@@ -161,7 +170,7 @@ def static_offset(run, code, vdd, label):
                    f"let vg = v({CORE}.vgp) - v({CORE}.vgn)", f"let vfb = v({CORE}.fbp) - v({CORE}.fbn)",
                    "let vout = v(outp) - v(outn)",
                    'echo "vg = $&vg"', 'echo "vfb = $&vfb"', 'echo "vout = $&vout"']
-        log = run.deck(f"offset_{label}_{phase}", {"rst_init": 1, "clk_low": level, "clk_high": level, **bits(code)}, control)
+        log = run.deck(f"offset_{label}_{phase}", {"rst_init": 1, "clk_low": level, "clk_high": level, **bits(code)}, control, extra)
         readings[phase] = values(log, ["vg", "vfb", "vout"])
         if abs(readings[phase]["vout"]) > OUTPUT_LIMIT:
             raise TrimError(f"{label} {phase}: the output rests at {readings[phase]['vout']:.3f} V, outside +-{OUTPUT_LIMIT} V")
@@ -183,13 +192,19 @@ def ripple(run, code):
 # ----------------------------------------------------------------------------
 
 def figures(run, vdd):
-    code = trim(run)
+    code, wrong, late = trim(run)
+    untrimmed_at_trim = static_offset(run, 0, TRIM_VDD, "untrimmed_at_trim", TRIM_CONDITION)
+    trimmed_at_trim = static_offset(run, code, TRIM_VDD, "trimmed_at_trim", TRIM_CONDITION)
     untrimmed = static_offset(run, 0, vdd, "untrimmed")
     trimmed = static_offset(run, code, vdd, "trimmed")
     opposite = static_offset(run, complement(code), vdd, "complement")
     whole, first, second = ripple(run, code)
     return {
         "code":                 code,
+        "wrong_decisions":      wrong,
+        "late_decisions":       late,
+        "vos_untrimmed_at_trim": untrimmed_at_trim["offset"],
+        "vos_trimmed_at_trim":  abs(trimmed_at_trim["offset"]),
         "vos_untrimmed":        untrimmed["offset"],
         "vos_untrimmed_sq":     untrimmed["offset"] ** 2,
         "vos_untrimmed_output": untrimmed["output"],

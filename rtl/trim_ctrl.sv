@@ -21,12 +21,13 @@ module trim_ctrl (
   // --------------------------------------------------------------------------
   // Every output is a flop on the rising clk edge. Comparison c takes steps 2c
   // (eq high, new en and flp) and 2c+1 (eq low, integration). The external
-  // decision flop samples on the rising edge that closes step 2c+1, and this
-  // block takes its Q one edge later, on the rising edge that closes step
-  // 2c+2, so the flop output has a whole clock cycle to settle. The flp bits
-  // found from comparison c therefore reach the slices at the start of
-  // comparison c+2, which never needs them earlier in this order. Step 28 only
-  // waits for the last decision.
+  // latch comparator fires on the rising edge that closes step 2c+1, and this
+  // block takes its held output one edge later, on the rising edge that closes
+  // step 2c+2. The flp bits found from comparison c therefore reach the slices
+  // at the start of comparison c+2, which never needs them earlier in this
+  // order. Step 28 only waits for the last decision. It keeps eq high, because
+  // the comparator's clock runs only in cycles with eq low, so that it does not
+  // fire again on the edge that takes the last decision.
   localparam logic [4:0] LAST_STEP = 5'd28;
 
   typedef enum logic [1:0] {
@@ -100,12 +101,14 @@ module trim_ctrl (
           step <= step + 5'd1;
           if (!step[0] && step != 5'd0)
             code <= code_next;
-          if (step[0] && step != LAST_STEP - 5'd1) begin
-            en  <= group_mask(step[4:1] + 4'd1);
-            flp <= code;
-            eq  <= 1'b1;
+          if (step[0]) begin
+            eq <= 1'b1;
+            if (step != LAST_STEP - 5'd1) begin
+              en  <= group_mask(step[4:1] + 4'd1);
+              flp <= code;
+            end
           end else begin
-            eq  <= 1'b0;
+            eq <= 1'b0;
           end
           if (step == LAST_STEP) begin
             state <= DONE;

@@ -45,12 +45,7 @@ xchfb   FOP FON fbp fbn ph1i ph1bi ph2i ph2bi VDD VSS chopper
 * ----------------------------------------------------------------------------
 * Wire loads before layout
 * ----------------------------------------------------------------------------
-* gm1
-cw_vgp     vgp     VSS  10f
-cw_vgn     vgn     VSS  10f
-cw_o1p     o1p     VSS  10f
-cw_o1n     o1n     VSS  10f
-cw_tail1   VCMFB1L VSS  10f
+* gm1 is drawn, and its extracted netlist carries its own wiring
 
 * cmfb1
 cw_cmfb1   VCMFB1D VSS  2f

@@ -22,21 +22,30 @@ xbuf_rst    RST_N    VSS VSS VDD VDD rst_b   sky130_fd_sc_hd__buf_1
 * ----------------------------------------------------------------------------
 * Decision path
 * ----------------------------------------------------------------------------
-* The NAND keeps OUTP's analog level away from the flop in normal mode. Its
-* inversion is undone after the flop, so decision is high when OUTP was high.
-xnand_dec   OUTP test_b   VSS VSS VDD VDD dec_d    sky130_fd_sc_hd__nand2_1
-xflop_dec   clk_b dec_d   VSS VSS VDD VDD dec_q    sky130_fd_sc_hd__dfxtp_1
-xinv_dec    dec_q         VSS VSS VDD VDD decision sky130_fd_sc_hd__inv_1
+* The latch fires only on the rising edges that close an integration cycle,
+* and its set-reset stage holds the result through the next cycle, whose
+* closing edge trim_ctrl takes it on and where the latch stays idle. Its clock
+* enable, trim high and eq low, is taken by a negative-edge flop, so it changes
+* only while the clock is low and every pulse starts whole. The same enable,
+* untaken, ends the pulse when eq rises a few nanoseconds after the edge, so
+* the comparator precharges while gm2 still holds the compared sign. Held to
+* the falling edge, it regenerated to the sign of the equalized outputs during
+* precharge and the set-reset stage followed it. The kit's latching clock gate
+* passed a pulse on a falling edge in these transients. TEST or RST_N low
+* clears the enable and holds the latch output low, at logic levels in an
+* operating point.
+xgate_run   clk_b run_b          VSS VSS VDD VDD run_clk   sky130_fd_sc_hd__and2_1
+xgate_fire  eq trim              VSS VSS VDD VDD fire      sky130_fd_sc_hd__and2b_1
+xflop_fire  run_clk fire run_b   VSS VSS VDD VDD fire_q    sky130_fd_sc_hd__dfrtn_1
+xgate_clk   run_clk fire_q fire  VSS VSS VDD VDD latch_clk sky130_fd_sc_hd__and3_2
+xnand_rst   test_b rst_b         VSS VSS VDD VDD latch_rst sky130_fd_sc_hd__nand2_1
+xinv_run    latch_rst            VSS VSS VDD VDD run_b     sky130_fd_sc_hd__inv_1
+xlatch      VDD VSS OUTP OUTN latch_clk latch_rst decision latch
 
 * ----------------------------------------------------------------------------
 * Trim logic
 * ----------------------------------------------------------------------------
-* trim_ctrl takes decision one clock after the flop has sampled it, on the
-* same edge at which the flop samples again. The decision bridge therefore
-* waits 100 ns, so that the flop's new output always reaches the logic after
-* that clock edge, even when both cross within one analog time step.
-abr_in  [clk_b rst_b test_b] [clk_l rst_l test_l] trim_adc
-abr_dec [decision] [decision_l] trim_adc_hold
+abr_in  [clk_b rst_b test_b decision] [clk_l rst_l test_l decision_l] trim_adc
 alogic  [clk_l rst_l test_l decision_l]
 +       [en7_l en6_l en5_l en4_l en3_l en2_l en1_l en0_l
 +        flp7_l flp6_l flp5_l flp4_l flp3_l flp2_l flp1_l flp0_l
@@ -50,8 +59,6 @@ abr_out [en7_l en6_l en5_l en4_l en3_l en2_l en1_l en0_l
 
 .model trim_adc      adc_bridge in_low={0.4*vdd} in_high={0.6*vdd}
 +                    rise_delay=1n fall_delay=1n
-.model trim_adc_hold adc_bridge in_low={0.4*vdd} in_high={0.6*vdd}
-+                    rise_delay=100n fall_delay=100n
 .model trim_dac      dac_bridge out_low=0 out_high={vdd} out_undef={0.5*vdd}
 +                    t_rise=4n t_fall=4n
 .model trim_cosim    d_cosim simulation="$ROOT/build/cosim/trim_cosim.so"
