@@ -14,8 +14,7 @@ KIT_LIB    := $(PDK_ROOT)/$(PDK)/libs.tech/combined/sky130.lib.spice
 STDCELLS   := $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 # Simulator settings of the runs outside sign-off, as the kit and sign-off set
-# them. ngspice lowers trtol to 1 beside XSPICE devices, and the kit flip-flop
-# then passes D on a falling clock edge, which xtrtol undoes.
+# them.
 SPICEINIT  := $(BUILD)/spiceinit/.spiceinit
 
 # Bench conditions

@@ -9,14 +9,8 @@
 xbuf_test   test     0 0 vpath vpath test_b  sky130_fd_sc_hd__buf_2
 xbuf_clk    tclk     0 0 vpath vpath clk_b   sky130_fd_sc_hd__clkbuf_2
 xbuf_rst    rst_n    0 0 vpath vpath rst_b   sky130_fd_sc_hd__buf_1
-xgate_trim  test_b trim_t        0 0 vpath vpath trim      sky130_fd_sc_hd__and2_2
-xgate_eq    test_b eq_t          0 0 vpath vpath eq_gated  sky130_fd_sc_hd__and2_2
-xgate_run   clk_b run_b          0 0 vpath vpath run_clk   sky130_fd_sc_hd__and2_1
-xgate_fire  eq_gated trim        0 0 vpath vpath fire      sky130_fd_sc_hd__and2b_1
-xflop_fire  run_clk fire run_b   0 0 vpath vpath fire_q    sky130_fd_sc_hd__dfrtn_1
-xgate_clk   run_clk fire_q fire  0 0 vpath vpath latch_clk sky130_fd_sc_hd__and3_2
+xgate_clk   clk_b fire test_b    0 0 vpath vpath latch_clk sky130_fd_sc_hd__and3_2
 xnand_rst   test_b rst_b         0 0 vpath vpath latch_rst sky130_fd_sc_hd__nand2_1
-xinv_run    latch_rst            0 0 vpath vpath run_b     sky130_fd_sc_hd__inv_1
 xlatch      vpath 0 outp outn latch_clk latch_rst decision latch
 
 * ----------------------------------------------------------------------------
@@ -28,8 +22,7 @@ voutn   outn     0        {vdd/2}
 vtest   test     0        0
 vrst    rst_n    0        {vdd}
 vtclk   tclk     0        {tclk*vdd}
-vtrim   trim_t   0        0
-veq     eq_t     0        0
+vfire   fire     0        0
 
 .control
 * Each kit cell input and the latch output, as its distance from the nearer rail
@@ -40,7 +33,7 @@ foreach level 0 1
   let rail = v(vpath)
   let idd = -i(vpath)
   let worst = 0
-  foreach net decision latch_clk run_clk fire fire_q latch_rst run_b trim eq_gated clk_b test_b rst_b
+  foreach net decision latch_clk latch_rst clk_b test_b rst_b
     let off = abs(v($net))
     if abs(rail - v($net)) < off
       let off = abs(rail - v($net))

@@ -261,15 +261,15 @@ def deciding_edges(time, clock, eq, vdd):
     """Rising clock edges that close an integration cycle.
 
     Such a cycle has EQ low, and the cycles before and after it EQ high, which
-    leaves out the cycles after DONE. EQ is read in the middle of each cycle,
-    away from the edges where it changes.
+    leaves out the cycles after DONE. EQ rises on a falling edge and falls on
+    a rising one, so it is read three quarters into each cycle.
     """
     rises = crossings(time, clock, vdd / 2)
     if len(rises) < 4:
         raise MeasureError(f"the trim clock rises only {len(rises)} times")
-    middles = (rises[:-1] + rises[1:]) / 2
-    shorted = logic_levels(time, eq, middles, vdd, "EQ")
-    closing = [index + 1 for index in range(1, len(middles) - 1)
+    readings = rises[:-1] + 0.75 * (rises[1:] - rises[:-1])
+    shorted = logic_levels(time, eq, readings, vdd, "EQ")
+    closing = [index + 1 for index in range(1, len(readings) - 1)
                if shorted[index - 1] and not shorted[index] and shorted[index + 1]]
     return rises[closing], rises
 

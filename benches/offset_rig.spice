@@ -46,7 +46,7 @@ rrst    rst_src  rst_n    1k
 * ----------------------------------------------------------------------------
 vclk    clk_src  0        pulse({clk_low*vdd} {clk_high*vdd} 10u 5n 5n 9.995u 20u)
 rclk    clk_src  chop_clk 500
-vtclk   tclk_src 0        pulse(0 {tclk_high*vdd} 25u 5n 5n 24.995u 50u)
+xtclk   tclk_src trim_clock high={tclk_high*vdd}
 rtclk   tclk_src tclk     500
 
 * ----------------------------------------------------------------------------

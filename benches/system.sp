@@ -3,6 +3,7 @@
 * ============================================================================
 .include ../spice/ccia.spice
 .include ../spice/hammer_slice.spice
+.include trim_clock.spice
 
 .param vdd=1.8
 
@@ -28,7 +29,7 @@ vflp    flp      0        0
 * ----------------------------------------------------------------------------
 vclk    clk_src  0        pulse(0 {vdd} 20u 5n 5n 9.995u 20u)
 rclk    clk_src  chop_clk 500
-vtclk   tclk_src 0        pulse(0 {vdd} 25u 5n 5n 24.995u 50u)
+xtclk   tclk_src trim_clock high={vdd}
 rtclk   tclk_src tclk     500
 
 * ----------------------------------------------------------------------------
@@ -49,6 +50,9 @@ cload_p outp 0 5p
 cload_n outn 0 5p
 
 .control
+* With the loose truncation tolerance of the other benches, single time steps
+* of a nanosecond crossed whole gate transitions of the decision path.
+set xtrtol=1
 save v(outp) v(outn) v(sp) v(sn) v(done) v(sdo) v(tclk) v(vdd)
 save v(xdut.xcore.xcore.o1p) v(xdut.xcore.xcore.o1n) v(xdut.eq) v(xdut.decision)
 tran 1u 5.5m

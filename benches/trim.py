@@ -32,6 +32,10 @@ TRIM_CONDITION  = [f".temp {TRIM_TEMP}", f".param vdd={TRIM_VDD}"]
 DECISION_NETS    = ["tclk", "xdut.eq", "xdut.decision", f"{CORE}.o1p", f"{CORE}.o1n"]
 DECISION_VECTORS = ["v(tclk)", "v(xdut.eq)", "v(xdut.decision)", f"v({CORE}.o1p)-v({CORE}.o1n)"]
 
+# With the loose truncation tolerance of the other benches, single time steps
+# of a nanosecond crossed whole gate transitions of the decision path.
+DECISION_ACCURACY = ["set xtrtol=1"]
+
 
 class TrimError(Exception):
     pass
@@ -124,7 +128,7 @@ class Run:
         (self.folder / "hammer_slice.spice").write_text(top)
         self.common = [f".include {self.header}", f".include {self.netlist}", f".include {kit}",
                        f".include {ROOT / 'spice/ccia.spice'}", f".include {self.folder / 'hammer_slice.spice'}",
-                       f".include {ROOT / 'benches/offset_rig.spice'}"]
+                       f".include {ROOT / 'benches/trim_clock.spice'}", f".include {ROOT / 'benches/offset_rig.spice'}"]
 
     def deck(self, name, settings, control, extra=()):
         lines = [f"* {name}", *self.common, *extra, ".param " + " ".join(f"{key}={value}" for key, value in settings.items()),
@@ -148,10 +152,12 @@ def bits(code):
 def trim(run):
     """The search at 27 C and 1.8 V; returns the code on the slices and the decision figures."""
     measures = [f"meas tran level{bit} find v({net}) at={TRIM_STOP - 5e-6}" for bit, net in enumerate(CODE_NETS)]
-    control = [f"save v(done) {' '.join(f'v({net})' for net in CODE_NETS)} {' '.join(f'v({net})' for net in DECISION_NETS)}",
+    control = [*DECISION_ACCURACY,
+               f"save v(done) {' '.join(f'v({net})' for net in CODE_NETS)} {' '.join(f'v({net})' for net in DECISION_NETS)}",
                f"tran 1u {TRIM_STOP}", *measures, f"meas tran done_level find v(done) at={TRIM_STOP - 5e-6}",
                f"wrdata search.txt {' '.join(DECISION_VECTORS)}"]
-    log = run.deck("search", {"test": 1, "tclk_high": 1, "clk_low": 0, "clk_high": 1}, control, extra=TRIM_CONDITION)
+    log = run.deck("search", {"test": 1, "tclk_high": 1, "clk_low": 0, "clk_high": 1}, control,
+                   extra=TRIM_CONDITION)
     found = values(log, [f"level{bit}" for bit in range(8)] + ["done_level"])
     if found["done_level"] < 0.8 * TRIM_VDD:
         raise TrimError(f"DONE is at {found['done_level']:.3f} V when the search should have ended")

@@ -22,24 +22,17 @@ xbuf_rst    RST_N    VSS VSS VDD VDD rst_b   sky130_fd_sc_hd__buf_1
 * ----------------------------------------------------------------------------
 * Decision path
 * ----------------------------------------------------------------------------
-* The latch fires only on the rising edges that close an integration cycle,
-* and its set-reset stage holds the result through the next cycle, whose
-* closing edge trim_ctrl takes it on and where the latch stays idle. Its clock
-* enable, trim high and eq low, is taken by a negative-edge flop, so it changes
-* only while the clock is low and every pulse starts whole. The same enable,
-* untaken, ends the pulse when eq rises a few nanoseconds after the edge, so
-* the comparator precharges while gm2 still holds the compared sign. Held to
-* the falling edge, it regenerated to the sign of the equalized outputs during
-* precharge and the set-reset stage followed it. The kit's latching clock gate
-* passed a pulse on a falling edge in these transients. TEST or RST_N low
-* clears the enable and holds the latch output low, at logic levels in an
-* operating point.
-xgate_run   clk_b run_b          VSS VSS VDD VDD run_clk   sky130_fd_sc_hd__and2_1
-xgate_fire  eq trim              VSS VSS VDD VDD fire      sky130_fd_sc_hd__and2b_1
-xflop_fire  run_clk fire run_b   VSS VSS VDD VDD fire_q    sky130_fd_sc_hd__dfrtn_1
-xgate_clk   run_clk fire_q fire  VSS VSS VDD VDD latch_clk sky130_fd_sc_hd__and3_2
+* trim_ctrl raises fire on the falling edge inside each integration cycle and
+* drops it on the next, so the latch clock is the high half-period that starts
+* on the rising edge closing the integration. EQ and a new slice pattern reach
+* the core only on the falling edge that ends it, so the comparator holds its
+* decision with the compared inputs in place. The set-reset stage keeps the
+* result until the next comparison, through the edge on which trim_ctrl takes
+* it. TEST gates the clock at transistor level, so normal mode does not rest
+* on the logic. TEST or RST_N low holds the latch output low, at a logic level
+* in an operating point.
+xgate_clk   clk_b fire test_b    VSS VSS VDD VDD latch_clk sky130_fd_sc_hd__and3_2
 xnand_rst   test_b rst_b         VSS VSS VDD VDD latch_rst sky130_fd_sc_hd__nand2_1
-xinv_run    latch_rst            VSS VSS VDD VDD run_b     sky130_fd_sc_hd__inv_1
 xlatch      VDD VSS OUTP OUTN latch_clk latch_rst decision latch
 
 * ----------------------------------------------------------------------------
@@ -49,13 +42,13 @@ abr_in  [clk_b rst_b test_b decision] [clk_l rst_l test_l decision_l] trim_adc
 alogic  [clk_l rst_l test_l decision_l]
 +       [en7_l en6_l en5_l en4_l en3_l en2_l en1_l en0_l
 +        flp7_l flp6_l flp5_l flp4_l flp3_l flp2_l flp1_l flp0_l
-+        trim_l eq_l reset_l done_l sdo_l] trim_cosim
++        trim_l eq_l fire_l reset_l done_l sdo_l] trim_cosim
 abr_out [en7_l en6_l en5_l en4_l en3_l en2_l en1_l en0_l
 +        flp7_l flp6_l flp5_l flp4_l flp3_l flp2_l flp1_l flp0_l
-+        trim_l eq_l reset_l done_l sdo_l]
++        trim_l eq_l fire_l reset_l done_l sdo_l]
 +       [en7_t en6_t en5_t en4_t en3_t en2_t en1_t en0_t
 +        flp7_t flp6_t flp5_t flp4_t flp3_t flp2_t flp1_t flp0_t
-+        trim_t eq_t reset_t done_t sdo_t] trim_dac
++        trim_t eq_t fire reset_t done_t sdo_t] trim_dac
 
 .model trim_adc      adc_bridge in_low={0.4*vdd} in_high={0.6*vdd}
 +                    rise_delay=1n fall_delay=1n

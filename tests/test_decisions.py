@@ -23,8 +23,9 @@ def rise(index):
 def search(outputs, delay=1e-9, flips=(), late=None, moved=None):
     """Waveforms of one search with a comparison for each first-stage output.
 
-    Cycle 0 idles with EQ low, each comparison takes an EQ-high and an EQ-low
-    cycle, one waiting cycle with EQ high follows, then EQ stays low. The latch
+    Cycle 0 idles with EQ low, each comparison takes an EQ cycle, in which EQ
+    rises on the falling edge, and an integration cycle, whose rising edge
+    ends EQ. One waiting EQ cycle follows, then EQ stays low. The latch
     fires on each deciding edge with the sign of the output and holds it.
     flips inverts it at those comparisons, late = (comparison, delay) delays
     one change, and moved = comparison changes that decision again on the edge
@@ -38,7 +39,7 @@ def search(outputs, delay=1e-9, flips=(), late=None, moved=None):
     decision = np.zeros_like(time)
     for index, output in enumerate(outputs):
         shorted, integrating, deciding = rise(1 + 2 * index), rise(2 + 2 * index), rise(3 + 2 * index)
-        eq[(time >= shorted + 5e-9) & (time < integrating + 5e-9)] = VDD
+        eq[(time >= shorted + PERIOD / 2 + 5e-9) & (time < integrating + 5e-9)] = VDD
         ramp = (time >= integrating) & (time < deciding)
         o1[ramp] = output * (time[ramp] - integrating) / PERIOD
         o1[(time >= deciding) & (time < deciding + 20e-9)] = output
@@ -48,7 +49,7 @@ def search(outputs, delay=1e-9, flips=(), late=None, moved=None):
         if moved == index:
             decision[time >= deciding + PERIOD + 1e-9] = (1 - value) * VDD
     waiting = rise(1 + 2 * len(outputs))
-    eq[(time >= waiting + 5e-9) & (time < waiting + PERIOD + 5e-9)] = VDD
+    eq[(time >= waiting + PERIOD / 2 + 5e-9) & (time < waiting + PERIOD + 5e-9)] = VDD
     return time, o1, clock, eq, decision
 
 

@@ -1,0 +1,45 @@
+# ============================================================================
+# trim_clock.py  writes the trim clock source with resolved edges
+# ============================================================================
+import sys
+from pathlib import Path
+
+PERIOD = 50e-6
+FIRST  = 25e-6
+EDGE   = 5e-9
+SPACE  = 0.5e-9
+WINDOW = 8e-9
+
+
+def edge(start, rising):
+    points = []
+    for step in range(1, round(WINDOW / SPACE) + 1):
+        time = start + step * SPACE
+        share = min(1.0, step * SPACE / EDGE)
+        level = share if rising else 1.0 - share
+        points.append(f"{time * 1e9:.2f}n {{high*{level:.2f}}}")
+    return points
+
+
+def source():
+    points = ["0 0", f"{FIRST * 1e9:.0f}n 0", *edge(FIRST, True),
+              f"{(FIRST + PERIOD / 2) * 1e9:.0f}n {{high}}", *edge(FIRST + PERIOD / 2, False),
+              f"{(FIRST + PERIOD) * 1e9:.0f}n 0"]
+    lines = ["* " + "=" * 76,
+             "* trim_clock.spice  trim clock with resolved edges, written by trim_clock.py",
+             "* " + "=" * 76,
+             "* The comparator regenerates and the logic outputs switch within a few",
+             "* nanoseconds of each trim clock edge. A corner every 0.5 ns there keeps the",
+             "* simulator from taking a whole regeneration in one time step, which read a",
+             "* comparison of -0.46 V as positive at ss.",
+             ".subckt trim_clock out params: high=1.8",
+             "vclock out 0 pwl("]
+    for index in range(0, len(points), 6):
+        lines.append("+ " + "  ".join(points[index:index + 6]))
+    lines.append(f"+ ) r={FIRST * 1e9:.0f}n")
+    lines.append(".ends trim_clock")
+    return "\n".join(lines) + "\n"
+
+
+if __name__ == "__main__":
+    Path(sys.argv[1]).write_text(source())
