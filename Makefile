@@ -34,14 +34,6 @@ $(SPICEINIT):
 include rtl/rtl.mk
 
 # ----------------------------------------------------------------------------
-# Leaf schematics from their generators
-# ----------------------------------------------------------------------------
-.PHONY: schematics
-schematics:
-	$(PYTHON) cells/gen/amplifier.py
-	$(PYTHON) cells/gen/switches.py
-
-# ----------------------------------------------------------------------------
 # Netlists of the leaf cells
 # ----------------------------------------------------------------------------
 # xschem exits 1 without a netlist where HOME has no .xschem folder, so it gets
@@ -53,6 +45,27 @@ $(NETLIST)/%.spice: cells/%.sch $(wildcard cells/*.sym) $(wildcard cells/*.sch) 
 	HOME=$(abspath $(XHOME)) xschem -n -s -q -x --rcfile xschemrc \
 	  --tcl 'set undo_type memory' -o $(NETLIST) -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt line"; rm -f $@; exit 1; }
+
+# ----------------------------------------------------------------------------
+# Layout of gm1
+# ----------------------------------------------------------------------------
+# Magic ends with status 0 after a script error, so the log and the GDS judge
+# the run.
+LAYOUT     := $(BUILD)/layout
+MAGICRC    := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+
+.PHONY: layout layout-png
+layout:
+	@mkdir -p $(LAYOUT)
+	@rm -f $(LAYOUT)/gm1.gds $(LAYOUT)/*.mag
+	cd $(LAYOUT) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/gm1.tcl \
+	  < /dev/null > gm1.log 2>&1
+	@! grep -E '^Error|Error parsing' $(LAYOUT)/gm1.log
+	@test -s $(LAYOUT)/gm1.gds || { tail -20 $(LAYOUT)/gm1.log; exit 1; }
+	@grep -E '^slice ' $(LAYOUT)/gm1.log
+
+layout-png: layout
+	$(or $(PYTHON_EXE),$(PYTHON)) layout/gm1_png.py
 
 # ----------------------------------------------------------------------------
 # Closed-loop testbench at one condition
@@ -93,10 +106,11 @@ trim: netlist cosim $(SPICEINIT)
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlist cosim
+signoff: netlist cosim layout
 	signoff run signoff/hammer_slice.toml
 
-test: netlist cosim pytest
+test: netlist cosim layout pytest
+	signoff run signoff/gm1.toml
 	signoff run signoff/hammer_slice.toml; status=$$?; \
 	  echo "Pending (signoff/pending):"; cat signoff/pending; exit $$status
 

@@ -104,4 +104,12 @@ C {opin.sym} 480 0 0 0 {name=p6 lab=VCMFB1}
 N 410 90 410 200 {lab=VSS}
 N 410 60 510 60 {lab=VSS}
 C {lab_pin.sym} 510 60 0 1 {name=l11 lab=VSS}
-
+C {sky130_fd_pr/cap_mim_m3_1.sym} -100 -60 0 0 {name=CCP model=cap_mim_m3_1 W=42 L=42 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 920 -60 0 0 {name=CCN model=cap_mim_m3_1 W=42 L=42 MF=1 spiceprefix=X}
+N -100 -120 -100 -90 {lab=O1P}
+N -100 -30 -100 200 {lab=VSS}
+N 920 -120 920 -90 {lab=O1N}
+N 920 -30 920 200 {lab=VSS}
+T {Common-mode compensation} -420 -10 0 0 0.3 0.3 {}
+T {CCP, CCN 3.5 pF, hold the margin
+with Cm out and with Cm bootstrapped} -420 30 0 0 0.2 0.2 {}

@@ -194,14 +194,3 @@ N -80 460 20 460 {lab=VDD}
 C {lab_pin.sym} 20 460 0 1 {name=l28 lab=VDD}
 N -80 580 20 580 {lab=VSS}
 C {lab_pin.sym} 20 580 0 1 {name=l29 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -820 -250 0 0 {name=CIP model=cap_mim_m3_1 W=42 L=42 MF=1 spiceprefix=X}
-N -820 -280 -820 -300 {lab=I2P}
-N -820 -300 -760 -300 {lab=I2P}
-C {lab_pin.sym} -820 -220 0 0 {name=l20 lab=VSS}
-T {3.5 pF each, first-stage common mode.
-After the output chopper, so the
-differential charge is never swapped} -1120 -330 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 820 -250 0 0 {name=CIN model=cap_mim_m3_1 W=42 L=42 MF=1 spiceprefix=X}
-N 820 -280 820 -300 {lab=I2N}
-N 820 -300 760 -300 {lab=I2N}
-C {lab_pin.sym} 820 -220 0 1 {name=l21 lab=VSS}

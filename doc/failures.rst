@@ -131,3 +131,42 @@ compatibility mode selected", while every other bench ran with it, and the misma
 seed differed between the two modes (run signoff-7239df6 against ci-ee4c0cf). The bench now takes
 the simulator settings of the run that starts it, and `make tb` and `make trim` give ngspice the
 kit's two settings with xtrtol and one thread.
+
+7. Review of the first cut
+==========================
+
+7.1 The chopped gain read 5% high at ss_cold
+--------------------------------------------
+
+A chopped closed loop with a 1 mV DC input at ss_cold read a gain of 103.5 against 98.6 in the
+static AC loop. An oscillation with a 2 us period rode on the input plates and the virtual
+grounds in every half-period, which is trapezoidal integration ringing on the 10 pF input plates,
+whose time constant is far below the time step. With a 20 ns maximum step the same loop read
+96.3, and with Gear integration 96.7. The remaining 2.3% loss comes from the 3.5 pF capacitors on
+O1P and O1N, which the output chopper swaps every half-period, so they load the second-stage
+input like a resistor of about 1.4 Mohm. With the capacitors moved behind the output chopper
+(gm2 inputs) the chopped gain was 97.9 (20 ns step) and 98.3 (Gear) against 98.7 static at
+ss_cold, and 98.9 against 98.9 at ff_cold. These runs were made on the schematic with a reduced
+deck of ccia alone. The change and Gear integration in the benches are kept on the branch
+wip-issue6, because the whole set of changes there was not yet run through sign-off, where
+stab failed its operating point at ss_hot.
+
+7.2 The slice inputs run short of headroom at ff, 1.62 V, 125 C
+---------------------------------------------------------------
+
+Operating points of one slice reproduced the finding: at ff, 1.62 V, 125 C the PMOS inputs keep
+81 mV and the NMOS inputs 114 mV, against 4 kT/q of 137 mV. Longer cascode bias diodes and a
+first-stage common-mode reference below VDD/2 (bias on wip-issue6) raise the PMOS input to
+117 mV there and keep every slice device at least 14 mV above 4 kT/q at the four corners of
+sign-off. At that crossing the input and cascode devices of each half share only |Vgs| of the
+input, about 0.26 V on the PMOS side, so no cascode bias gives both 137 mV. Smaller input devices
+or lvt cascodes are the remaining options.
+
+7.3 The first latch comparator misdecided
+-----------------------------------------
+
+A StrongARM latch with a NOR set-reset stage, clocked only on the edges that close an
+integration, gave no wrong or late decision at tt seed 7, 21 late decisions at tt seed 3 and 6
+wrong decisions at ss_hot seed 6 in the trim bench. Its clock pulse ended about 5 ns after the
+edge, when EQ rose, before the comparator had regenerated at ss_hot, and its output then
+followed the precharge. It stays on the branch wip-issue6 and is not used on main.
