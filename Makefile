@@ -109,6 +109,7 @@ signoff: netlist cosim layout
 	signoff run signoff/hammer_slice.toml
 
 test: netlist cosim layout pytest
+	signoff run signoff/gm1.toml
 	signoff run signoff/hammer_slice.toml; status=$$?; \
 	  echo "Pending (signoff/pending):"; cat signoff/pending; exit $$status
 

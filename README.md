@@ -88,7 +88,7 @@ The differential loop crosses over between 4.4 kHz (ss_hot) and 7.1 kHz (ff_cold
 the chopped gain of 40.33 dB (103.9) lies 5% above the static closed-loop gain of 98.6 at
 500 Hz (run static-gain), which leaves 0.07 dB to the limit. Its cause is not found yet.
 
-The model rows, the logic bench, the flow, the layout and the planted faults are not built yet.
+gm1 is drawn (make layout) and judged by signoff/gm1.toml, but the benches above still simulate its schematic. The model rows, the logic bench, the flow and three of the four planted faults are not built yet.
 
 Rows that are not met, and parts that are not built, stand in signoff/pending with their
 reasons.
