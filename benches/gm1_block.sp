@@ -21,6 +21,11 @@ vflp    flp  0    0
 xbias   vdd 0 ibias vbp vbpc vbnc vbn vbn2 vcm vcmref1 bias
 xcmfb   vdd 0 o1p o1n vcmref1 vcmfb1 vbn cmfb1
 
+* Start the bias nodes near their solution. At ss_hot the operating point of
+* the bias cell fails from zero for some device orders of the extracted gm1,
+* and a nodeset only seeds the first iteration.
+.nodeset v(ibias)=0.56 v(vbp)=0.7 v(vbnc)=1.25 v(vbpc)=0.02
+
 * ----------------------------------------------------------------------------
 * Input, 1 V differential AC around VCM
 * ----------------------------------------------------------------------------
