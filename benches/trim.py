@@ -19,6 +19,7 @@ ROOT = Path(__file__).resolve().parent.parent
 TRIM_VDD        = 1.8
 TRIM_TEMP       = 27
 TRIM_STOP       = 1.55e-3
+SEARCH_STEP     = "2u"
 RIPPLE_STOP     = 0.2e-3
 RIPPLE_START    = 0.1e-3
 OUTPUT_LIMIT    = 0.3
@@ -154,7 +155,7 @@ def trim(run):
     measures = [f"meas tran level{bit} find v({net}) at={TRIM_STOP - 5e-6}" for bit, net in enumerate(CODE_NETS)]
     control = [*DECISION_ACCURACY,
                f"save v(done) {' '.join(f'v({net})' for net in CODE_NETS)} {' '.join(f'v({net})' for net in DECISION_NETS)}",
-               f"tran 1u {TRIM_STOP}", *measures, f"meas tran done_level find v(done) at={TRIM_STOP - 5e-6}",
+               f"tran {SEARCH_STEP} {TRIM_STOP}", *measures, f"meas tran done_level find v(done) at={TRIM_STOP - 5e-6}",
                f"wrdata search.txt {' '.join(DECISION_VECTORS)}"]
     log = run.deck("search", {"test": 1, "tclk_high": 1, "clk_low": 0, "clk_high": 1}, control,
                    extra=TRIM_CONDITION)

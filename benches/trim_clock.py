@@ -21,17 +21,25 @@ def edge(start, rising):
     return points
 
 
+def ramp(start, rising):
+    return [f"{(start + EDGE) * 1e9:.0f}n {{high*{1.0 if rising else 0.0:.2f}}}"]
+
+
 def source():
     points = ["0 0", f"{FIRST * 1e9:.0f}n 0", *edge(FIRST, True),
               f"{(FIRST + PERIOD / 2) * 1e9:.0f}n {{high}}", *edge(FIRST + PERIOD / 2, False),
-              f"{(FIRST + PERIOD) * 1e9:.0f}n 0"]
+              f"{(FIRST + PERIOD) * 1e9:.0f}n 0", *ramp(FIRST + PERIOD, True),
+              f"{(FIRST + 3 * PERIOD / 2) * 1e9:.0f}n {{high}}", *ramp(FIRST + 3 * PERIOD / 2, False),
+              f"{(FIRST + 2 * PERIOD) * 1e9:.0f}n 0"]
     lines = ["* " + "=" * 76,
              "* trim_clock.spice  trim clock with resolved edges, written by trim_clock.py",
              "* " + "=" * 76,
-             "* The comparator regenerates and the logic outputs switch within a few",
-             "* nanoseconds of each trim clock edge. A corner every 0.5 ns there keeps the",
-             "* simulator from taking a whole regeneration in one time step, which read a",
-             "* comparison of -0.46 V as positive at ss.",
+             "* The comparator regenerates, and EQ and the slice pattern switch, within a",
+             "* few nanoseconds of the rising edge that closes an integration and of the",
+             "* falling edge after it, which come every other cycle from the first edge. A",
+             "* corner every 0.5 ns there keeps the simulator from taking a whole",
+             "* regeneration in one time step, which read a comparison of -0.46 V as",
+             "* positive at ss.",
              ".subckt trim_clock out params: high=1.8",
              "vclock out 0 pwl("]
     for index in range(0, len(points), 6):

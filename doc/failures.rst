@@ -167,6 +167,31 @@ or lvt cascodes are the remaining options.
 
 A StrongARM latch with a NOR set-reset stage, clocked only on the edges that close an
 integration, gave no wrong or late decision at tt seed 7, 21 late decisions at tt seed 3 and 6
-wrong decisions at ss_hot seed 6 in the trim bench. Its clock pulse ended about 5 ns after the
-edge, when EQ rose, before the comparator had regenerated at ss_hot, and its output then
-followed the precharge. It stays on the branch wip-issue6 and is not used on main.
+wrong decisions at ss_hot seed 6 in the trim bench. Its clock enable came from a kit flip-flop
+and a gate on EQ, so the clock pulse ended a few nanoseconds after the edge, when EQ rose.
+
+7.4 The latch clock held the comparator against reversed inputs
+---------------------------------------------------------------
+
+With the clock enable taken into trim_ctrl and the pulse lasting the whole high half-period,
+tt seed 3 gave 11 wrong and 13 late decisions. The saved latch nodes showed the StrongARM
+flipping to the other state on the falling trim-clock edge, while its clock was still high and
+EQ had already reversed OUTP and OUTN, and the set-reset stage flipping with no input at all.
+A reduced deck (latch, clock gate and bridges, 5 s a run) reproduced both. Both went away with
+a truncation tolerance of 1 instead of 7 and with 32 fF on Q and its complement, so the flips
+were time steps of about a nanosecond that crossed whole transitions. Fix: trim_ctrl now sends
+EQ's rise and each new slice pattern on the falling edge, so nothing moves the compared
+outputs while the comparator holds, the latch has the two hold capacitors, and the search and
+system benches set xtrtol back to 1. tt seed 3 then gave 0 wrong and 0 late decisions (run
+build/trim/tt_1.8V_27C_seed3, schematic).
+
+7.5 A regeneration inside one time step read -0.46 V as positive at ss
+----------------------------------------------------------------------
+
+The search at ss, 27 C, 1.8 V, seed 6 (the trim condition of ss_hot) failed with a time step
+too small on a falling edge, and with Gear integration it ran but read three comparisons of
+-0.46, -0.45 and -0.43 V as positive. The saved nodes showed the comparator's clock edge and
+the whole regeneration inside one step of 2.4 ns, in which the solver settled on the wrong
+state. A charge tolerance of 1e-17 resolved it but made the search five times longer. Fix: the
+trim clock source has a corner every 0.5 ns for 8 ns after each edge, which forces short steps
+only there. The search then gave 0 wrong and 0 late decisions and no step failure (schematic).

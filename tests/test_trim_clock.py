@@ -25,9 +25,10 @@ def test_corners_rise_in_time():
     assert all(later > earlier for earlier, later in zip(times, times[1:]))
 
 
-def test_edges_sit_a_half_period_apart():
+def test_fine_edges_every_other_cycle():
     times = corners()
-    rising = [time for time in times if 25e-6 < time < 25e-6 + 1e-8]
-    falling = [time for time in times if 50e-6 < time < 50e-6 + 1e-8]
-    assert len(rising) == len(falling) == 16
-    assert falling[0] - rising[0] == 25e-6
+    def near(edge):
+        return [time for time in times if edge + 1e-12 < time < edge + 1e-8]
+    assert len(near(25e-6)) == len(near(50e-6)) == 16
+    assert len(near(75e-6)) == len(near(100e-6)) == 1
+    assert times[-1] == 125e-6
