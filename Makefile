@@ -23,7 +23,7 @@ VDD        ?= 1.8
 TEMP       ?= 27
 SEED       ?= 7
 
-.PHONY: all netlist tb trim test pytest signoff clean
+.PHONY: all netlist tb trim mc test pytest signoff clean
 all: netlist cosim
 
 $(SPICEINIT):
@@ -98,6 +98,24 @@ trim: netlist cosim $(SPICEINIT)
 	SIGNOFF_DIR=$(abspath $(TRIM_RUN)) SIGNOFF_HEADER=$(abspath $(TRIM_RUN))/header.spice \
 	  SIGNOFF_NETLIST=$(abspath $(TRIM_RUN))/cells.spice SIGNOFF_VDD=$(VDD) \
 	  SPICE_USERINIT_DIR=$(abspath $(dir $(SPICEINIT))) $(PYTHON) benches/trim.py
+
+# ----------------------------------------------------------------------------
+# Offset table over seeds, supply and temperature
+# ----------------------------------------------------------------------------
+# Outside make test. Each seed runs its decks one after another, so MC_JOBS is
+# the number of ngspice runs at a time.
+MC_JOBS    ?= 2
+MC_CORNERS ?= tt ss ff
+MC_SEEDS   ?= $(shell seq 1 16)
+MC_RUN     ?= mc-$(shell git rev-parse --short HEAD)
+MC_DIR     := $(BUILD)/mc/$(MC_RUN)
+
+mc: netlist cosim $(SPICEINIT)
+	@mkdir -p $(MC_DIR)
+	@cat $(patsubst %,$(NETLIST)/%.spice,$(CELLS)) > $(MC_DIR)/cells.spice
+	SPICE_USERINIT_DIR=$(abspath $(dir $(SPICEINIT))) $(PYTHON) benches/mc.py --folder $(MC_DIR) \
+	  --library $(KIT_LIB) --netlist $(MC_DIR)/cells.spice --corners $(MC_CORNERS) \
+	  --seeds $(MC_SEEDS) --jobs $(MC_JOBS)
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off

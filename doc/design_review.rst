@@ -132,3 +132,65 @@ The next table lists the cases of the second reading and what became of each.
        the lower of the two margins.
      - row pm_cm2 (stab bench). In run ci-ee4c0cf the trim-mode margin was the lower one at
        every corner, 82.7 degrees at worst (ss_cold), against 104 degrees in normal mode.
+
+4. Review of the first cut
+==========================
+
+The first cut, with every transistor row met on the schematic at the four corners, was reviewed
+with its benches rerun at several seeds and at the crossings. A second reader took the proposed
+changes. The next table lists the findings F1 to F9, what was changed for each, and the run or
+figure that shows it. The runs are listed in the README, section 4.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - In trim mode the low output of gm2 rests near 0.8 V, so the NAND2 of OUTP and TEST gave
+       an analog level to the kit flip-flop, which read every negative comparison of ss seed 6
+       as positive. At tt the flip-flop changed state 2.3 to 2.6 us after its edge.
+     - blocker
+     - The latch leaf, a StrongARM comparator on OUTP and OUTN with a set-reset stage, clocked by
+       TRIM_CLK gated by TEST and by fire, an enable that trim_ctrl takes on the falling edge.
+       The clock is the high half-period after the edge that closes an integration. EQ's rise
+       and each new slice pattern reach the core on the falling edge, so the compared outputs
+       stay put while the comparator holds. The NAND2, the kit flip-flop and the 100 ns bridge
+       delay are gone. doc/failures.rst, sections 7.3 to 7.5, keeps the attempts.
+     - rows trim_wrong_decisions and trim_late_decisions at every corner and seed, and the
+       system bench. Runs trim-tt-seed3, trim-tt-seed7 and search-ss-seed6 gave 0 wrong and 0
+       late decisions (schematic).
+   * - F3
+     - The leaf schematics were netlists in a grid, written by scripts.
+     - major
+     - Every leaf is drawn by hand in xschem with wires, and cells/gen is gone.
+     - netgen matched each redrawn leaf with its first-cut netlist uniquely (run redraw-netgen).
+   * - F5
+     - A large trimmed offset could come from a wrong comparison or from drift between 27 C and
+       the corner.
+     - minor
+     - The trim bench prints vos_trimmed_at_trim, the offset with the code at 27 C and 1.8 V,
+       beside vos_untrimmed_at_trim.
+     - both figures at every corner and seed of the trim bench
+   * - F6
+     - With its clock gated off, a plain set-reset stage can rest at mid-supply in an operating
+       point, with crowbar current.
+     - major
+     - The latch has a reset input, driven by TEST low or RST_N low, that holds Q low.
+     - decision_op bench, rows decision_path_idd_clock_low and _high and
+       decision_path_rail_clock_low and _high. At ss_hot the path draws 2.2 nA and every node
+       rests within 1.2 uV of a rail (schematic).
+   * - F7
+     - A broken decision path could pass every locked row.
+     - major
+     - The project's own rows hold wrong and late decisions at zero.
+     - rows trim_wrong_decisions and trim_late_decisions in every CI run
+   * - F8
+     - A text comparison of netlists cannot show a redraw equal.
+     - minor
+     - netgen matches each redrawn leaf against the first cut's netlist.
+     - run redraw-netgen

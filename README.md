@@ -104,10 +104,17 @@ the pending list.
 |---|---|
 | `make tb CORNER=ss VDD=1.62 TEMP=125` | closed-loop testbench, 1 mV at 500 Hz through 350 ohm; prints gain, ripple and supply current |
 | `make trim SEED=7 CORNER=tt` | production trim on transistors through the cosimulated logic; prints the code and the offsets before and after trim |
+| `make mc` | the production trim of seeds 1 to 16 at tt, ss and ff, each code found at 27 C and 1.8 V; prints the untrimmed and trimmed offset table at 1.62, 1.8 and 1.98 V and -40, 27 and 125 C |
 | `make test` | builds netlists and the cosimulation library, runs the project's tests and `signoff run signoff/hammer_slice.toml`, and prints signoff/pending |
 
 `make trim` also takes `VDD` and `TEMP`, at which the offsets are read after the trim at 27 C
 and 1.8 V.
+
+`make mc` is not part of `make test`. It writes each seed's decks and the table into
+build/mc/MC_RUN, named after the commit unless MC_RUN is given. MC_JOBS sets how many
+simulations run at a time (2), and MC_CORNERS and MC_SEEDS shorten the run, as in
+`make mc MC_CORNERS=tt MC_SEEDS="1 2"`. A failed simulation stands in the table as failed, with
+its reason below the table, and makes the command exit non-zero.
 
 ## 4. Recorded runs
 
