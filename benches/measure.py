@@ -375,7 +375,69 @@ def system(folder):
     yield "ripple_half_ratio", max(first, second) / max(min(first, second), 1e-15)
 
 
-BENCHES = {"tb": tb, "stab": stab, "system": system}
+# ----------------------------------------------------------------------------
+# Headroom of the slice devices
+# ----------------------------------------------------------------------------
+# A device in weak inversion saturates only with about 4 kT/q across it, and in
+# strong inversion with vdsat, so its margin is taken over the larger of the two.
+
+THERMAL_VOLTAGE_PER_KELVIN = 8.617333e-5
+SATURATION_THERMAL_VOLTAGES = 4
+SLICES = 8
+SLICE_ROLES = ("pmos_tail", "pmos_input", "pmos_cascode", "nmos_cascode", "nmos_input", "nmos_tail")
+
+
+def read_headroom(path):
+    """The temperature in C and the rows (slice, role, vds, vdsat) that the headroom bench writes."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    lines = [(number, line.split()) for number, line in enumerate(path.read_text().splitlines(), 1) if line.strip()]
+    if not lines or len(lines[0][1]) != 2 or lines[0][1][0] != "temperature":
+        raise MeasureError(f"{path}: the first line does not give the temperature")
+    try:
+        temperature = float(lines[0][1][1])
+    except ValueError:
+        raise MeasureError(f"{path}:{lines[0][0]}: not a temperature: {lines[0][1][1]!r}") from None
+    if not -60 <= temperature <= 200:
+        raise MeasureError(f"{path}: temperature {temperature:g} C is out of range")
+    rows = []
+    for number, words in lines[1:]:
+        if len(words) != 4 or words[1] not in SLICE_ROLES:
+            raise MeasureError(f"{path}:{number}: not a row of slice, role, vds and vdsat: {' '.join(words)[:60]!r}")
+        try:
+            index, vds, vdsat = int(words[0]), float(words[2]), float(words[3])
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: not a row of slice, role, vds and vdsat: {' '.join(words)[:60]!r}") from None
+        if not (math.isfinite(vds) and math.isfinite(vdsat)) or vdsat <= 0:
+            raise MeasureError(f"{path}:{number}: vds {vds:g} V or vdsat {vdsat:g} V is not a real operating point")
+        rows.append((index, words[1], vds, vdsat))
+    return temperature, rows
+
+
+def headroom_figures(temperature, rows):
+    """Per role, the least vds - vdsat in mV and the least vds in kT/q, then the least margin in mV."""
+    found = {(index, role) for index, role, _, _ in rows}
+    missing = [(index, role) for index in range(SLICES) for role in SLICE_ROLES if (index, role) not in found]
+    if missing:
+        raise MeasureError(f"no {missing[0][1]} of slice {missing[0][0]} among the rows")
+    extra = found - {(index, role) for index in range(SLICES) for role in SLICE_ROLES}
+    if extra:
+        raise MeasureError(f"row of an unknown slice {min(extra)[0]}")
+    thermal = THERMAL_VOLTAGE_PER_KELVIN * (temperature + 273.15)
+    for role in SLICE_ROLES:
+        taken = [(vds, vdsat) for _, name, vds, vdsat in rows if name == role]
+        yield f"{role}_sat_mv", 1e3 * min(vds - vdsat for vds, vdsat in taken)
+        yield f"{role}_kt", min(vds for vds, _ in taken) / thermal
+    floor = SATURATION_THERMAL_VOLTAGES * thermal
+    yield "margin_mv", 1e3 * min(vds - max(vdsat, floor) for _, _, vds, vdsat in rows)
+
+
+def headroom(folder):
+    yield from headroom_figures(*read_headroom(folder / "headroom.txt"))
+
+
+BENCHES = {"tb": tb, "stab": stab, "system": system, "headroom": headroom}
 
 
 def main(argv):

@@ -51,11 +51,16 @@ cload_n outn 0 5p
 
 .control
 * With the loose truncation tolerance of the other benches, single time steps
-* of a nanosecond crossed whole gate transitions of the decision path.
+* of a nanosecond crossed whole gate transitions of the decision path. The
+* trim runs at the tight one, and the closed loop after it, from 1.9 ms, at
+* the sign-off setting again.
 set xtrtol=1
+stop when time=1.9m
 save v(outp) v(outn) v(sp) v(sn) v(done) v(sdo) v(tclk) v(vdd)
 save v(xdut.xcore.xcore.o1p) v(xdut.xcore.xcore.o1n) v(xdut.eq) v(xdut.decision)
 tran 1u 5.5m
+set xtrtol=7
+resume
 wrdata system.txt v(outp)-v(outn) (v(outp)+v(outn))/2 v(sp)-v(sn) v(done) v(sdo) v(tclk) v(vdd) v(xdut.xcore.xcore.o1p)-v(xdut.xcore.xcore.o1n) v(xdut.eq) v(xdut.decision)
 .endc
 .end

@@ -155,12 +155,26 @@ stab failed its operating point at ss_hot.
 ---------------------------------------------------------------
 
 Operating points of one slice reproduced the finding: at ff, 1.62 V, 125 C the PMOS inputs keep
-81 mV and the NMOS inputs 114 mV, against 4 kT/q of 137 mV. Longer cascode bias diodes and a
-first-stage common-mode reference below VDD/2 (bias on wip-issue6) raise the PMOS input to
-117 mV there and keep every slice device at least 14 mV above 4 kT/q at the four corners of
-sign-off. At that crossing the input and cascode devices of each half share only |Vgs| of the
-input, about 0.26 V on the PMOS side, so no cascode bias gives both 137 mV. Smaller input devices
-or lvt cascodes are the remaining options.
+81 mV and the NMOS inputs 114 mV, against 4 kT/q of 137 mV. Between the PMOS and NMOS input
+sources the four stacked devices share only |Vgs,p| + Vgs,n, about 654 mV there, against
+4 x 137 mV, so at best about 26 mV of margin is left for each. The headroom bench prints the least
+vds over the larger of vdsat and 4 kT/q (margin_mv) for every slice device. The attempts, all on
+the schematic, follow.
+
+1. Cascode bias diodes MPCR and MNCR lengthened to L = 20 and MR2 widened to 0.7 raised the PMOS
+   input to 117 mV, a margin of -20.1 mV at the crossing, with VBPC at 0.04 to 0.07 V and its
+   current sink MN3 squeezed against VSS.
+2. Ideal bias sources in place of the bias cell, with standard-threshold PMOS cascodes, gave at
+   best +16.5 mV, and only with VBPC at 0.02 V, which no generator can set. A bias-only fix was
+   abandoned.
+3. With lvt PMOS cascodes the ideal sources gave their best near VBPC = 0.64 V, clear of both
+   rails. MPCR made lvt as well, at L = 4 and W = 1.7 with MNCR at W = 0.55, gave +20.6 mV at the
+   crossing and at least 41 mV at the four corners of sign-off. W = 0.42, 1 and 1.5 gave -40, +1
+   and +17 mV, and MR2 at 0.62 or 0.8 made it worse.
+
+Fix: the slice's PMOS cascodes MPCA and MPCB and the bias replica MPCR are lvt, and rows
+headroom (four corners) and headroom_fast_hot (ff at 1.62 V and 125 C) hold margin_mv at 15 mV.
+The offset ratio at the crossing was not rerun.
 
 7.3 The first latch comparator misdecided
 -----------------------------------------

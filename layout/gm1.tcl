@@ -97,8 +97,8 @@ set row_p_devices {
     {mpoff  pfet_01v8     0.42 0.15 1 pcasc   EN     VDD}
     {mpep   pfet_01v8     0.42 0.15 1 VBPC    ENB    pcasc}
     {mpen   pfet_01v8     0.42 0.15 1 VBNC    ENB    ncasc}
-    {mpca   pfet_01v8     2    0.5  2 outA    pcasc  pdrainA}
-    {mpcb   pfet_01v8     2    0.5  2 outB    pcasc  pdrainB}
+    {mpca   pfet_01v8_lvt 2    0.5  2 outA    pcasc  pdrainA}
+    {mpcb   pfet_01v8_lvt 2    0.5  2 outB    pcasc  pdrainB}
     {mpoa0  pfet_01v8     0.42 0.15 1 outA    FLP    O1P}
     {mpoa1  pfet_01v8     0.42 0.15 1 outA    FLPB   O1N}
     {mpob0  pfet_01v8     0.42 0.15 1 outB    FLP    O1N}

@@ -1,0 +1,119 @@
+* ============================================================================
+* headroom.sp  drain-source headroom of every slice device, normal mode
+* ============================================================================
+* Bias, cmfb1 and the eight slices as in normal mode, with FLP = 0. O1P and
+* O1N are shorted, as the closed loop holds them together at DC.
+.include ../build/netlist/bias.spice
+.include ../build/netlist/cmfb1.spice
+
+.param vdd=1.8
+
+* ----------------------------------------------------------------------------
+* Supply, bias and controls
+* ----------------------------------------------------------------------------
+vsup    vdd  0    {vdd}
+ibias   vdd  ibias 1u
+ven     en   0    {vdd}
+vflp    flp  0    0
+
+xbias   vdd 0 ibias vbp vbpc vbnc vbn vbn2 vcm vcmref1 bias
+xcmfb   vdd 0 o1p o1n vcmref1 vcmfb1 vbn cmfb1
+
+vgp     vgp  vcm  0
+vgn     vgn  vcm  0
+xdut vdd 0 vgp vgn o1p o1n en en en en en en en en flp flp flp flp flp flp flp flp
++ vbp vbpc vbnc vcmfb1 vcm gm1
+vshort  o1p  o1n  0
+
+btemperature temperature 0 v=temper
+
+* ----------------------------------------------------------------------------
+* Copies of one slice's devices
+* ----------------------------------------------------------------------------
+* Extraction renumbers the devices of gm1, so their vdsat cannot be read. Each
+* copy below is sized as its device in the slice and is set to that device's
+* terminal voltages, one slice at a time, after the first operating point.
+* A size change in the slice must be made here too. The slice's inner nets
+* net1 to net6 are named by xschem, so a redrawn slice can renumber them.
+vcopy_ptail    copy_ptail    0 0
+vcopy_pdraina  copy_pdraina  0 0
+vcopy_pdrainb  copy_pdrainb  0 0
+vcopy_outa     copy_outa     0 0
+vcopy_outb     copy_outb     0 0
+vcopy_ndraina  copy_ndraina  0 0
+vcopy_ndrainb  copy_ndrainb  0 0
+vcopy_ntail    copy_ntail    0 0
+vcopy_gatea    copy_gatea    0 0
+vcopy_gateb    copy_gateb    0 0
+vcopy_pcasc    copy_pcasc    0 0
+vcopy_ncasc    copy_ncasc    0 0
+
+xcpt   copy_ptail   vbp          vdd          vdd sky130_fd_pr__pfet_01v8     L=4   W=4  nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
+xcpia  copy_pdraina copy_gatea   copy_ptail   vdd sky130_fd_pr__pfet_01v8_lvt L=1   W=20 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
+xcpib  copy_pdrainb copy_gateb   copy_ptail   vdd sky130_fd_pr__pfet_01v8_lvt L=1   W=20 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
+xcpca  copy_outa    copy_pcasc   copy_pdraina vdd sky130_fd_pr__pfet_01v8_lvt L=0.5 W=4  nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
+xcpcb  copy_outb    copy_pcasc   copy_pdrainb vdd sky130_fd_pr__pfet_01v8_lvt L=0.5 W=4  nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
+xcnca  copy_outa    copy_ncasc   copy_ndraina 0   sky130_fd_pr__nfet_01v8     L=0.5 W=2  nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
+xcncb  copy_outb    copy_ncasc   copy_ndrainb 0   sky130_fd_pr__nfet_01v8     L=0.5 W=2  nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
+xcnia  copy_ndraina copy_gatea   copy_ntail   0   sky130_fd_pr__nfet_01v8_lvt L=2   W=10 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
+xcnib  copy_ndrainb copy_gateb   copy_ntail   0   sky130_fd_pr__nfet_01v8_lvt L=2   W=10 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
+xcnt   copy_ntail   vcmfb1       0            0   sky130_fd_pr__nfet_01v8     L=1   W=1  nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
+
+.control
+op
+echo "temperature_c = $&v(temperature)"
+echo "temperature $&v(temperature)" > headroom.txt
+compose ptail    values $&v(xdut.xs0.net1) $&v(xdut.xs1.net1) $&v(xdut.xs2.net1) $&v(xdut.xs3.net1) $&v(xdut.xs4.net1) $&v(xdut.xs5.net1) $&v(xdut.xs6.net1) $&v(xdut.xs7.net1)
+compose pdraina  values $&v(xdut.xs0.net3) $&v(xdut.xs1.net3) $&v(xdut.xs2.net3) $&v(xdut.xs3.net3) $&v(xdut.xs4.net3) $&v(xdut.xs5.net3) $&v(xdut.xs6.net3) $&v(xdut.xs7.net3)
+compose pdrainb  values $&v(xdut.xs0.net5) $&v(xdut.xs1.net5) $&v(xdut.xs2.net5) $&v(xdut.xs3.net5) $&v(xdut.xs4.net5) $&v(xdut.xs5.net5) $&v(xdut.xs6.net5) $&v(xdut.xs7.net5)
+compose outa     values $&v(xdut.xs0.outa) $&v(xdut.xs1.outa) $&v(xdut.xs2.outa) $&v(xdut.xs3.outa) $&v(xdut.xs4.outa) $&v(xdut.xs5.outa) $&v(xdut.xs6.outa) $&v(xdut.xs7.outa)
+compose outb     values $&v(xdut.xs0.outb) $&v(xdut.xs1.outb) $&v(xdut.xs2.outb) $&v(xdut.xs3.outb) $&v(xdut.xs4.outb) $&v(xdut.xs5.outb) $&v(xdut.xs6.outb) $&v(xdut.xs7.outb)
+compose ndraina  values $&v(xdut.xs0.net4) $&v(xdut.xs1.net4) $&v(xdut.xs2.net4) $&v(xdut.xs3.net4) $&v(xdut.xs4.net4) $&v(xdut.xs5.net4) $&v(xdut.xs6.net4) $&v(xdut.xs7.net4)
+compose ndrainb  values $&v(xdut.xs0.net6) $&v(xdut.xs1.net6) $&v(xdut.xs2.net6) $&v(xdut.xs3.net6) $&v(xdut.xs4.net6) $&v(xdut.xs5.net6) $&v(xdut.xs6.net6) $&v(xdut.xs7.net6)
+compose ntail    values $&v(xdut.xs0.net2) $&v(xdut.xs1.net2) $&v(xdut.xs2.net2) $&v(xdut.xs3.net2) $&v(xdut.xs4.net2) $&v(xdut.xs5.net2) $&v(xdut.xs6.net2) $&v(xdut.xs7.net2)
+compose gatea    values $&v(xdut.xs0.gatea) $&v(xdut.xs1.gatea) $&v(xdut.xs2.gatea) $&v(xdut.xs3.gatea) $&v(xdut.xs4.gatea) $&v(xdut.xs5.gatea) $&v(xdut.xs6.gatea) $&v(xdut.xs7.gatea)
+compose gateb    values $&v(xdut.xs0.gateb) $&v(xdut.xs1.gateb) $&v(xdut.xs2.gateb) $&v(xdut.xs3.gateb) $&v(xdut.xs4.gateb) $&v(xdut.xs5.gateb) $&v(xdut.xs6.gateb) $&v(xdut.xs7.gateb)
+compose pcasc    values $&v(xdut.xs0.pcasc) $&v(xdut.xs1.pcasc) $&v(xdut.xs2.pcasc) $&v(xdut.xs3.pcasc) $&v(xdut.xs4.pcasc) $&v(xdut.xs5.pcasc) $&v(xdut.xs6.pcasc) $&v(xdut.xs7.pcasc)
+compose ncasc    values $&v(xdut.xs0.ncasc) $&v(xdut.xs1.ncasc) $&v(xdut.xs2.ncasc) $&v(xdut.xs3.ncasc) $&v(xdut.xs4.ncasc) $&v(xdut.xs5.ncasc) $&v(xdut.xs6.ncasc) $&v(xdut.xs7.ncasc)
+
+* one slice at a time
+foreach k 0 1 2 3 4 5 6 7
+  setplot op1
+  let value = ptail[$k]
+  alter vcopy_ptail    dc = $&value
+  let value = pdraina[$k]
+  alter vcopy_pdraina  dc = $&value
+  let value = pdrainb[$k]
+  alter vcopy_pdrainb  dc = $&value
+  let value = outa[$k]
+  alter vcopy_outa     dc = $&value
+  let value = outb[$k]
+  alter vcopy_outb     dc = $&value
+  let value = ndraina[$k]
+  alter vcopy_ndraina  dc = $&value
+  let value = ndrainb[$k]
+  alter vcopy_ndrainb  dc = $&value
+  let value = ntail[$k]
+  alter vcopy_ntail    dc = $&value
+  let value = gatea[$k]
+  alter vcopy_gatea    dc = $&value
+  let value = gateb[$k]
+  alter vcopy_gateb    dc = $&value
+  let value = pcasc[$k]
+  alter vcopy_pcasc    dc = $&value
+  let value = ncasc[$k]
+  alter vcopy_ncasc    dc = $&value
+  op
+  echo "$k pmos_tail    $&@m.xcpt.msky130_fd_pr__pfet_01v8[vds] $&@m.xcpt.msky130_fd_pr__pfet_01v8[vdsat]" >> headroom.txt
+  echo "$k pmos_input   $&@m.xcpia.msky130_fd_pr__pfet_01v8_lvt[vds] $&@m.xcpia.msky130_fd_pr__pfet_01v8_lvt[vdsat]" >> headroom.txt
+  echo "$k pmos_input   $&@m.xcpib.msky130_fd_pr__pfet_01v8_lvt[vds] $&@m.xcpib.msky130_fd_pr__pfet_01v8_lvt[vdsat]" >> headroom.txt
+  echo "$k pmos_cascode $&@m.xcpca.msky130_fd_pr__pfet_01v8_lvt[vds] $&@m.xcpca.msky130_fd_pr__pfet_01v8_lvt[vdsat]" >> headroom.txt
+  echo "$k pmos_cascode $&@m.xcpcb.msky130_fd_pr__pfet_01v8_lvt[vds] $&@m.xcpcb.msky130_fd_pr__pfet_01v8_lvt[vdsat]" >> headroom.txt
+  echo "$k nmos_cascode $&@m.xcnca.msky130_fd_pr__nfet_01v8[vds] $&@m.xcnca.msky130_fd_pr__nfet_01v8[vdsat]" >> headroom.txt
+  echo "$k nmos_cascode $&@m.xcncb.msky130_fd_pr__nfet_01v8[vds] $&@m.xcncb.msky130_fd_pr__nfet_01v8[vdsat]" >> headroom.txt
+  echo "$k nmos_input   $&@m.xcnia.msky130_fd_pr__nfet_01v8_lvt[vds] $&@m.xcnia.msky130_fd_pr__nfet_01v8_lvt[vdsat]" >> headroom.txt
+  echo "$k nmos_input   $&@m.xcnib.msky130_fd_pr__nfet_01v8_lvt[vds] $&@m.xcnib.msky130_fd_pr__nfet_01v8_lvt[vdsat]" >> headroom.txt
+  echo "$k nmos_tail    $&@m.xcnt.msky130_fd_pr__nfet_01v8[vds] $&@m.xcnt.msky130_fd_pr__nfet_01v8[vdsat]" >> headroom.txt
+end
+.endc
+.end
