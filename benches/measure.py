@@ -137,6 +137,19 @@ def middlebrook(voltage_ratio, current_ratio):
     return (tv * ti - 1) / (tv + ti + 2)
 
 
+def closed_loop_db(frequency, output, source, at):
+    """Gain of an AC run in dB at one of its frequencies."""
+    frequency = np.asarray(frequency, float)
+    if len(frequency) == 0:
+        raise MeasureError("the AC run is empty")
+    index = int(np.argmin(np.abs(frequency - at)))
+    if abs(frequency[index] - at) > 1e-6 * at:
+        raise MeasureError(f"the AC run has no point at {at:g} Hz")
+    if abs(source[index]) <= 0:
+        raise MeasureError("the source carries no signal")
+    return 20 * math.log10(abs(output[index]) / abs(source[index]))
+
+
 def phase_margin(frequency, loop):
     """Phase margin in degrees and crossover in Hz, at the first fall of |T| through 1."""
     frequency, loop = np.asarray(frequency, float), np.asarray(loop, complex)
@@ -153,7 +166,10 @@ def phase_margin(frequency, loop):
             share = math.log(magnitude[index - 1]) / (math.log(magnitude[index - 1]) - math.log(magnitude[index]))
             crossing = math.exp(math.log(frequency[index - 1]) + share * (math.log(frequency[index]) - math.log(frequency[index - 1])))
             angle = phase[index - 1] + share * (phase[index] - phase[index - 1])
-            return 180 + angle, crossing
+            # A loop that starts at 180 degrees feeds back positively, and its
+            # margin of 270 degrees must read as -90, so the margin is wrapped.
+            margin = (180 + angle + 180) % 360 - 180
+            return margin, crossing
     raise MeasureError("loop gain never falls through one")
 
 
@@ -191,6 +207,8 @@ def loop_gain(folder, name):
 
 
 def stab(folder):
+    frequency, (output, source) = read_wrdata(folder / "stab_gain.txt", 2, True)
+    yield "gain_static_db", closed_loop_db(frequency, output, source, SIGNAL_FREQUENCY)
     margins = {}
     for name in STAB_PROBES:
         margin, crossing = phase_margin(*loop_gain(folder, name))

@@ -12,7 +12,7 @@
 * current (Middlebrook). The sources of the other probes carry no AC and serve
 * as ammeters.
 .param vdiff=0 idiff=0 vcm1=0 icm1=0 vcm2=0 icm2=0
-.param trim=0 eq=0 en1=1 en2=1 en4=1 en8=1
+.param trim=0 eq=0 en1=1 en2=1 en4=1 en8=1 vsig=0
 
 vsup    vdd  0    {vdd}
 ibias   vdd  ibias 1u
@@ -29,11 +29,13 @@ ven2    en23 0    {en4*vdd}
 ven4    en47 0    {en8*vdd}
 
 * ----------------------------------------------------------------------------
-* Bridge at rest, 2 x 350 ohm
+* Bridge, 2 x 350 ohm, at rest but for the static gain
 * ----------------------------------------------------------------------------
 vcm     bcm  0    {vdd/2}
-rbp     bcm  inp  350
-rbn     bcm  inn  350
+vsigp   bsp  bcm  dc 0 ac {vsig/2}
+vsign   bsn  bcm  dc 0 ac {vsig/2} 180
+rbp     bsp  inp  350
+rbn     bsn  inn  350
 
 * ----------------------------------------------------------------------------
 * Core with the loops opened at their probes
@@ -67,6 +69,15 @@ i2      0     c2m   dc 0 ac {icm2}
 v2l     c2l   cm2l  0
 
 .control
+* ----------------------------------------------------------------------------
+* Static closed-loop gain, normal mode, eight slices
+* ----------------------------------------------------------------------------
+alterparam vsig=1
+reset
+ac lin 3 500 1000
+wrdata stab_gain.txt v(outp)-v(outn) v(bsp)-v(bsn)
+alterparam vsig=0
+
 * ----------------------------------------------------------------------------
 * Normal mode, eight slices
 * ----------------------------------------------------------------------------

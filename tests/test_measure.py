@@ -126,10 +126,39 @@ def test_phase_margin_of_two_pole_loop():
     assert margin == pytest.approx(expected, abs=0.2)
 
 
+@pytest.mark.parametrize("lean", [1e-6, -1e-6])
+def test_positive_feedback_has_negative_margin(lean):
+    frequency = np.logspace(0, 8, 801)
+    loop = -two_pole(frequency, 1000, 100, 1e6) + 1j * lean
+    margin, _ = measure.phase_margin(frequency, loop)
+    negative, _ = measure.phase_margin(frequency, -loop)
+    assert margin == pytest.approx(negative - 180, abs=0.5)
+    assert margin < 0
+
+
 def test_loop_under_one_fails():
     frequency = np.logspace(0, 3, 31)
     with pytest.raises(measure.MeasureError, match="under one"):
         measure.phase_margin(frequency, two_pole(frequency, 0.5, 10, 100))
+
+
+def test_closed_loop_of_one_hundred_is_forty_db():
+    frequency = np.array([500.0, 1000.0])
+    source = np.array([1e-3 + 0j, 1e-3 + 0j])
+    output = np.array([-0.06 + 0.08j, 0.2 + 0j])
+    assert measure.closed_loop_db(frequency, output, source, 500) == pytest.approx(40.0, abs=1e-9)
+    assert measure.closed_loop_db(frequency, 2 * output, source, 500) == pytest.approx(46.02, abs=0.01)
+    assert measure.closed_loop_db(frequency, output, source, 1000) == pytest.approx(46.02, abs=0.01)
+
+
+def test_closed_loop_without_its_frequency_fails():
+    with pytest.raises(measure.MeasureError, match="no point at 500"):
+        measure.closed_loop_db(np.array([400.0, 1000.0]), np.ones(2), np.ones(2), 500)
+
+
+def test_closed_loop_without_source_fails():
+    with pytest.raises(measure.MeasureError, match="no signal"):
+        measure.closed_loop_db(np.array([500.0, 1000.0]), np.ones(2), np.zeros(2), 500)
 
 
 def test_middlebrook_matches_a_known_loop(tmp_path):
@@ -159,10 +188,20 @@ def test_cm2_margin_is_the_lower_in_both_orders(tmp_path, normal, trim):
     for name in measure.STAB_PROBES:
         second = {"cm2": normal, "cm2_trim": trim}.get(name, 1e6)
         write_probe(tmp_path, name, two_pole(frequency, 1000, 100, second), frequency)
+    write_ac(tmp_path / "stab_gain.txt", np.array([500.0, 1000.0]), 0.1 * np.ones(2), 1e-3 * np.ones(2))
     figures = dict(measure.stab(tmp_path))
+    assert figures["gain_static_db"] == pytest.approx(40.0, abs=1e-9)
     low = measure.phase_margin(frequency, two_pole(frequency, 1000, 100, 1e5))[0]
     assert figures["pm_cm2_deg"] == pytest.approx(low, abs=0.2)
     assert figures["pm_cm2_deg"] < figures["pm_diff_deg"]
+
+
+def test_stab_without_static_gain_fails(tmp_path):
+    frequency = np.logspace(0, 8, 801)
+    for name in measure.STAB_PROBES:
+        write_probe(tmp_path, name, two_pole(frequency, 1000, 100, 1e6), frequency)
+    with pytest.raises(measure.MeasureError, match="stab_gain.txt: no such file"):
+        dict(measure.stab(tmp_path))
 
 
 # ----------------------------------------------------------------------------
