@@ -49,6 +49,10 @@ xdut vdd 0 inp inn outp outn ibias chop_clk tclk rst_n test done sdo
 cload_p outp 0 5p
 cload_n outn 0 5p
 
+* Trapezoidal integration rings on the 10 pF input plates and reads the
+* chopped gain high, as in the testbench.
+.option method=gear
+
 .control
 * With the loose truncation tolerance of the other benches, single time steps
 * of a nanosecond crossed whole gate transitions of the decision path. The

@@ -172,9 +172,15 @@ the schematic, follow.
    crossing and at least 41 mV at the four corners of sign-off. W = 0.42, 1 and 1.5 gave -40, +1
    and +17 mV, and MR2 at 0.62 or 0.8 made it worse.
 
-Fix: the slice's PMOS cascodes MPCA and MPCB and the bias replica MPCR are lvt, and rows
-headroom (four corners) and headroom_fast_hot (ff at 1.62 V and 125 C) hold margin_mv at 15 mV.
-The offset ratio at the crossing was not rerun.
+4. With gm1 extracted from its interdigitated layout, whose device splits move the thresholds,
+   W = 1.7 gave 4.9 mV at the crossing, with the PMOS cascode the tightest device. W = 2.0, 2.3
+   and 2.2 gave 11.2, 13.6 and 15.0 mV, the last with the PMOS input and cascode at 4.45 and 4.44
+   kT/q (run headroom-extracted).
+
+Fix: the slice's PMOS cascodes MPCA and MPCB and the bias replica MPCR (W = 2.2, L = 4) are lvt,
+and rows headroom (four corners) and headroom_fast_hot (ff at 1.62 V and 125 C) hold margin_mv at
+15 mV. The row at the crossing is met with no margin to spare. The offset ratio at the crossing
+was not rerun.
 
 7.3 The first latch comparator misdecided
 -----------------------------------------
