@@ -160,15 +160,34 @@ figure that shows it. The runs are listed in the README, section 4.
        The clock is the high half-period after the edge that closes an integration. EQ's rise
        and each new slice pattern reach the core on the falling edge, so the compared outputs
        stay put while the comparator holds. The NAND2, the kit flip-flop and the 100 ns bridge
-       delay are gone. doc/failures.rst, sections 7.3 to 7.5, keeps the attempts.
+       delay are gone. doc/failures.rst, sections 7.4 to 7.6, keeps the attempts.
      - rows trim_wrong_decisions and trim_late_decisions at every corner and seed, and the
        system bench. Runs trim-tt-seed3, trim-tt-seed7 and search-ss-seed6 gave 0 wrong and 0
        late decisions (schematic).
+   * - F2
+     - The chopped closed-loop gain moved 6% over the corners, 103.9 at ss_cold against 98.6
+       static.
+     - major
+     - The excess was trapezoidal ringing on the 10 pF input plates, and a further 2.3% loss came
+       from the 3.5 pF first-stage capacitors that the output chopper swapped every half-period.
+       The capacitors moved to the gm2 inputs, and tb and system integrate with Gear. The stab
+       bench prints the static closed-loop gain. doc/failures.rst, section 7.1.
+     - gain_db of tb against gain_static_db of stab at every corner (README section 2). The
+       static gain misses its own budget of 1.5% under Cin/Cfb at the slow corners, which stays
+       in signoff/pending.
    * - F3
      - The leaf schematics were netlists in a grid, written by scripts.
      - major
      - Every leaf is drawn by hand in xschem with wires, and cells/gen is gone.
      - netgen matched each redrawn leaf with its first-cut netlist uniquely (run redraw-netgen).
+   * - F4
+     - CI had no time left for the rest of the specification.
+     - major
+     - The search runs at a 2 us step with resolved clock edges only where the comparator decides,
+       and the system bench returns to the looser truncation tolerance after the trim. The
+       extracted gm1 made tb and system slower again (doc/failures.rst, section 7.7).
+     - the wall times in the README, section 4. The budgets are not met and stay in
+       signoff/pending.
    * - F5
      - A large trimmed offset could come from a wrong comparison or from drift between 27 C and
        the corner.
@@ -194,3 +213,14 @@ figure that shows it. The runs are listed in the README, section 4.
      - minor
      - netgen matches each redrawn leaf against the first cut's netlist.
      - run redraw-netgen
+   * - F9
+     - At ff, 1.62 V, 125 C the PMOS slice inputs kept 81 mV against 137 mV for weak inversion,
+       and the trim did not hold there (offset ratio 1.75).
+     - blocker
+     - The PMOS cascodes and their bias replica are lvt, and the replica is sized on the
+       extracted gm1. doc/failures.rst, section 7.3, keeps the attempts.
+     - rows headroom (four corners) and headroom_fast_hot (the crossing), which print the least
+       vds over the larger of vdsat and 4 kT/q of every slice device. In run headroom-extracted
+       the crossing gives 15.0 mV against a row of 15 mV, and the corners at least 41 mV. The
+       offset ratio at the crossing was not rerun.
+

@@ -147,11 +147,23 @@ O1P and O1N, which the output chopper swaps every half-period, so they load the 
 input like a resistor of about 1.4 Mohm. With the capacitors moved behind the output chopper
 (gm2 inputs) the chopped gain was 97.9 (20 ns step) and 98.3 (Gear) against 98.7 static at
 ss_cold, and 98.9 against 98.9 at ff_cold. These runs were made on the schematic with a reduced
-deck of ccia alone. The change and Gear integration in the benches are kept on the branch
-wip-issue6, because the whole set of changes there was not yet run through sign-off, where
-stab failed its operating point at ss_hot.
+deck of ccia alone. Fix: the 3.5 pF capacitors sit at the gm2 inputs, and tb and system run
+with Gear integration. The stab bench now also prints the static closed-loop gain at 500 Hz.
+The static gain itself falls 1.6 to 1.8% short of Cin/Cfb at the slow corners, against a
+budget of 1.5%, from the loop gain, and stays pending.
 
-7.2 The slice inputs run short of headroom at ff, 1.62 V, 125 C
+7.2 The testbench lost its operating point at ss_hot
+-----------------------------------------------------
+
+With the longer cascode bias diodes of the first headroom attempt, stab failed its trim-mode
+operating points at ss_hot and tb stopped with a time step too small at 0.62 ms, both naming
+the source of MNCR, and the trim bench's static operating points at ss reported a singular
+matrix there. VBPC sat at 0.02 to 0.07 V with its current sink MN3 squeezed against VSS, so the
+bias cell had almost no margin to its solution. The lvt bias replica of section 7.3 lifts VBPC
+to about 0.6 V, and stab, tb and the trim bench then converged at ss_hot (schematic bias with the
+extracted gm1).
+
+7.3 The slice inputs run short of headroom at ff, 1.62 V, 125 C
 ---------------------------------------------------------------
 
 Operating points of one slice reproduced the finding: at ff, 1.62 V, 125 C the PMOS inputs keep
@@ -182,7 +194,7 @@ and rows headroom (four corners) and headroom_fast_hot (ff at 1.62 V and 125 C) 
 15 mV. The row at the crossing is met with no margin to spare. The offset ratio at the crossing
 was not rerun.
 
-7.3 The first latch comparator misdecided
+7.4 The first latch comparator misdecided
 -----------------------------------------
 
 A StrongARM latch with a NOR set-reset stage, clocked only on the edges that close an
@@ -190,7 +202,7 @@ integration, gave no wrong or late decision at tt seed 7, 21 late decisions at t
 wrong decisions at ss_hot seed 6 in the trim bench. Its clock enable came from a kit flip-flop
 and a gate on EQ, so the clock pulse ended a few nanoseconds after the edge, when EQ rose.
 
-7.4 The latch clock held the comparator against reversed inputs
+7.5 The latch clock held the comparator against reversed inputs
 ---------------------------------------------------------------
 
 With the clock enable taken into trim_ctrl and the pulse lasting the whole high half-period,
@@ -205,7 +217,7 @@ outputs while the comparator holds, the latch has the two hold capacitors, and t
 system benches set xtrtol back to 1. tt seed 3 then gave 0 wrong and 0 late decisions (run
 build/trim/tt_1.8V_27C_seed3, schematic).
 
-7.5 A regeneration inside one time step read -0.46 V as positive at ss
+7.6 A regeneration inside one time step read -0.46 V as positive at ss
 ----------------------------------------------------------------------
 
 The search at ss, 27 C, 1.8 V, seed 6 (the trim condition of ss_hot) failed with a time step
@@ -215,3 +227,15 @@ the whole regeneration inside one step of 2.4 ns, in which the solver settled on
 state. A charge tolerance of 1e-17 resolved it but made the search five times longer. Fix: the
 trim clock source has a corner every 0.5 ns for 8 ns after each edge, which forces short steps
 only there. The search then gave 0 wrong and 0 late decisions and no step failure (schematic).
+
+7.7 The testbench grew slower with the drawn first stage
+--------------------------------------------------------
+
+With gm1 extracted from its interdigitated layout, 5.0 pF of wiring and coupling capacitance, tb
+at ff_cold did not finish within 15 minutes, and a 0.2 ms cut of it took 105 s for 2466 time
+points, 599 of them rejected, at 6.9 solver iterations each. tt needs fewer than half as many
+iterations a point. The Gear setting and the tolerances that were tried (KLU, charge tolerance
+1e-13, reltol 5e-3, a 2.2 ms run) each moved a figure at some corner or broke an operating
+point, so the deck keeps its settings and the time-outs of tb and system were raised. The time
+budgets of the benches stay pending.
+

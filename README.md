@@ -22,7 +22,7 @@ back onto the FLP[7:0] pins.
                                   |  +---------Cfb 100f----------------------FBP/FBN--+
                                   +-- pseudo-resistors, vg short, RESET switches (capnet)
       TRIM_CLK, RST_N, TEST --> trim_ctrl (SystemVerilog) --> EN/FLP multiplexers, TRIM, EQ, RESET
-      OUTP --> NAND2 (TEST) --> decision flip-flop --> trim_ctrl;   DONE, SDO out
+      OUTP, OUTN --> latch (StrongARM, set-reset, clock gated by TEST) --> trim_ctrl;   DONE, SDO out
 ```
 
 The input chopper modulates the bridge signal to 50 kHz ahead of the 10 pF input capacitors.
@@ -34,7 +34,11 @@ virtual grounds. Both stages have continuous-time common-mode loops.
 
 In trim mode (TEST high) the choppers halt in phase 1, the virtual grounds are shorted, Cm is
 switched out and gm2 serves as the comparator. Each comparison takes two cycles of the 20 kHz
-trim clock, the first with the gm2 inputs equalised. After the 14th comparison DONE rises,
+trim clock, the first with the gm2 inputs equalised. On the rising edge that closes the second,
+a StrongARM latch comparator decides the sign of v(OUTP,OUTN), and its set-reset stage holds the
+result until trim_ctrl takes it one edge later. EQ and each new slice pattern reach the core on
+the falling edge, so the compared outputs stay put while the comparator holds its decision.
+After the 14th comparison DONE rises,
 RESET is held for one cycle, the amplifier returns to closed loop with the found code, and each
 further trim-clock rising edge shifts the code out on SDO, MSB first. With TEST low the slices
 take FLP[7:0] through kit multiplexers at transistor level, so normal mode never depends on the
@@ -45,50 +49,69 @@ The blocks are listed in the following table.
 | block | file | view |
 |---|---|---|
 | slice, gm1, cmfb1, gm2, cmfb2, bias | cells/*.sch, drawn in xschem | xschem schematic |
-| chopper, capnet, clkgen | cells/*.sch, drawn in xschem | xschem schematic |
-| ccia (analog core, wire-load estimates) | spice/ccia.spice | SPICE |
+| chopper, capnet, clkgen, latch | cells/*.sch, drawn in xschem | xschem schematic |
+| gm1 layout, eight slices with input and tail devices interdigitated on a common centroid | layout/gm1.tcl (make layout), layout/gm1.png | Magic layout, extracted by signoff |
+| ccia (analog core, wire-load estimates of the undrawn blocks) | spice/ccia.spice | SPICE |
 | hammer_slice (top level, kit standard cells) | spice/hammer_slice.spice | SPICE |
 | trim_ctrl and its cosimulation wrapper | rtl/trim_ctrl.sv, rtl/trim_cosim.sv | SystemVerilog |
 
 ## 2. Results
 
-The figures below come from `signoff` runs on the schematic (no block is drawn yet), with the
-kit's models at the corners of signoff/hammer_slice.limits.toml: tt (1.8 V, 27 C), ss_hot
-(1.62 V, 125 C), ss_cold (1.62 V, -40 C) and ff_cold (1.98 V, -40 C). Each row names the run that
-made it.
+The figures below come from the run ci-0f17ae7 of section 4, a `signoff run` of the whole
+configuration from a clean clone, with the kit's models at the corners of
+signoff/hammer_slice.limits.toml: tt (1.8 V, 27 C), ss_hot (1.62 V, 125 C), ss_cold (1.62 V,
+-40 C) and ff_cold (1.98 V, -40 C). gm1 is simulated from its extracted layout in every bench,
+and the other blocks from their schematics, so every row below is on the extracted first stage.
 
-The next table gives each binding row with its worst figure over the corners, and the stretch
-rows after them. Every figure is from the run ci-ee4c0cf of section 4.
+The next table gives each binding row with its worst figure over the corners, then the project's
+own rows and the stretch rows.
 
 | row | limit | worst figure | where | view |
 |---|---|---|---|---|
-| 1. offset ratio, untrimmed to trimmed RMS, 16 seeds | at least 2.5 at every corner | 2.66 (tt 3.94, ss_hot 2.76, ff_cold 3.39) | ss_cold | schematic |
-| 2. worst trimmed first-stage offset, 16 seeds | at most 2 mV | 0.618 mV | ss_hot, seed 6 | schematic |
-| 3. output ripple at fchop, worst of 16 trimmed seeds | at most 100 mV | 36.6 mV | ss_hot, seed 13 | schematic (row asks for the extracted first stage) |
-| 4. closed-loop gain at 500 Hz | 39.6 to 40.4 dB | 40.33 dB (least 39.81 dB) | ss_cold | schematic (row asks for the extracted first stage) |
-| 5. phase margin, differential loop | at least 50 deg | 86.7 deg | ss_hot | schematic |
-| 5. phase margin, cmfb1, eight slices | at least 50 deg | 66.0 deg | ss_cold | schematic |
-| 5. phase margin, cmfb1, Cm out, one / two / four slices | at least 50 deg | 84.2 / 78.7 / 68.7 deg | ss_cold | schematic |
-| 5. phase margin, cmfb2, lower of normal and trim mode | at least 50 deg | 82.7 deg | ss_cold | schematic |
-| 6. input noise at 50 kHz | at most 45 nV/rtHz | 27.7 nV/rtHz | ss_hot | schematic, .noise estimate with the choppers static |
-| 7. supply current | at most 20 uA | 15.5 uA | tt | schematic |
-| function_tt, gain after power-up and the on-chip trim | 39.6 to 40.4 dB | 39.87 dB | tt | schematic |
-| function, the same at every corner | 39.6 to 40.4 dB | 40.23 dB (least 39.80 dB) | ss_cold | schematic |
-| startup_cm, output common mode 200 us after the ramp | at most 50 mV | 7.5 mV | ss_cold | schematic |
-| startup_ripple / startup_diff | at most 100 / 50 mV | 41 nV / 2.7 nV | ss_cold / tt | schematic |
-| function_ripple, ripple after DONE with the found code | at most 100 mV | 2.2 mV | ss_cold | schematic |
-| stretch: offset ratio | at least 4 | 2.66 | ss_cold | schematic |
-| stretch: input noise at 50 kHz | at most 30 nV/rtHz | 27.7 nV/rtHz | ss_hot | schematic |
+| 1. offset ratio, untrimmed to trimmed RMS, 16 seeds | at least 2.5 at every corner | 5.34 (tt 6.10, ss_cold 5.69, ff_cold 5.49) | ss_hot | gm1 extracted |
+| 2. worst trimmed first-stage offset, 16 seeds | at most 2 mV | 0.497 mV | ss_hot, seed 7 | gm1 extracted |
+| 3. output ripple at fchop, worst of 16 trimmed seeds | at most 100 mV | 32.9 mV | ss_hot, seed 9 | gm1 extracted |
+| 4. closed-loop gain at 500 Hz | 39.6 to 40.4 dB | 39.77 dB (tt 39.84, ss_hot 39.79, ff_cold 39.85) | ss_cold | gm1 extracted |
+| 5. phase margin, differential loop | at least 50 deg | 86.98 deg | ss_hot | gm1 extracted |
+| 5. phase margin, cmfb1, eight slices | at least 50 deg | 57.5 deg | ss_cold | gm1 extracted |
+| 5. phase margin, cmfb1, Cm out, one / two / four slices | at least 50 deg | 82.3 / 74.8 / 61.5 deg | ss_cold | gm1 extracted |
+| 5. phase margin, cmfb2, lower of normal and trim mode | at least 50 deg | 82.8 deg | ss_cold | gm1 extracted |
+| 6. input noise at 50 kHz | at most 45 nV/rtHz | 28.6 nV/rtHz | ss_hot | gm1 extracted, .noise estimate with the choppers static |
+| 7. supply current | at most 20 uA | 15.6 uA (ff_cold 15.8 uA, not a row there) | tt | gm1 extracted |
+| function_tt, gain after power-up and the on-chip trim | 39.6 to 40.4 dB | 39.84 dB | tt | gm1 extracted |
+| function, the same at every corner | 39.6 to 40.4 dB | 39.77 dB (least; tt 39.84, ss_hot 39.78, ff_cold 39.85) | ss_cold | gm1 extracted |
+| startup_cm, output common mode 200 us after the ramp | at most 50 mV | 8.3 mV | ss_cold | gm1 extracted |
+| function_ripple, ripple after DONE with the found code | at most 100 mV | 1.3 mV | ss_cold | gm1 extracted |
+| startup_ripple / startup_diff | at most 100 / 50 mV | 0.64 mV / 17 uV | ss_cold | gm1 extracted |
+| trim_wrong_decisions, 16 seeds | 0 at every corner | 0 in all 64 searches | every corner | gm1 extracted |
+| trim_late_decisions, 16 seeds | 0 at every corner | 0 in all 64 searches | every corner | gm1 extracted |
+| decision_path_idd, TEST low, trim clock low and high | at most 10 nA | 2.2 nA | ss_hot | schematic (kit cells and latch) |
+| decision_path_rail, TEST low | at most 50 mV | 1.2 uV | ss_hot | schematic (kit cells and latch) |
+| headroom, least vds over max(vdsat, 4 kT/q) of a slice device | at least 15 mV | 41.2 mV | ss_hot | gm1 extracted |
+| headroom_fast_hot, the same at ff, 1.62 V, 125 C | at least 15 mV | 15.04 mV | ff, 1.62 V, 125 C | gm1 extracted |
+| stretch: offset ratio | at least 4 | 5.34 | ss_hot | gm1 extracted |
+| stretch: input noise at 50 kHz | at most 30 nV/rtHz | 28.6 nV/rtHz | ss_hot | gm1 extracted |
 
-The untrimmed first-stage offset is 0.46 to 0.51 mV RMS over the corners. The trim is found at
-27 C and 1.8 V, so the ratio is lowest at the two slow corners, whose temperatures lie furthest
-from it.
+The untrimmed first-stage offset is 0.87 to 0.91 mV RMS over the corners and the trimmed one 0.14
+to 0.17 mV. The offset with the code at 27 C and 1.8 V (vos_trimmed_at_trim) gives ratios within
+7% of those at the corners, so drift between the trim condition and the corner costs little.
 
-The differential loop crosses over between 4.4 kHz (ss_hot) and 7.1 kHz (ff_cold). At ss_cold
-the chopped gain of 40.33 dB (103.9) lies 5% above the static closed-loop gain of 98.6 at
-500 Hz (run static-gain), which leaves 0.07 dB to the limit. Its cause is not found yet.
+The stab bench also prints the static closed-loop gain at 500 Hz, 39.836 dB (ss_hot) to 39.874
+dB (tt and ff_cold). The chopped gain of tb lies 0.25% (ff_cold) to 0.93% (ss_cold) under it, inside the plan's budget of 1%. The static gain lies 1.42%
+(tt) to 1.83% (ss_hot) under Cin/Cfb, outside the plan's budget of 1.5% at the slow corners,
+which stays in signoff/pending. The differential loop crosses over between 4.2 kHz (ss_hot) and
+7.1 kHz (ff_cold).
 
-gm1 is drawn (make layout) and judged by signoff/gm1.toml, but the benches above still simulate its schematic. The model rows, the logic bench, the flow and three of the four planted faults are not built yet.
+gm1 is drawn (make layout, layout/gm1.png) and judged by signoff/gm1.toml, which ended SIGNOFF
+PASS in ci-0f17ae7: 57,124 um2, 5.04 pF of wiring, DRC and LVS clean (256 devices), Gm1 142.5 uS
+at ss_hot against at least 125 uS, and its planted layout fault caught. The model rows, the logic
+bench, the flow, two of the four planted faults and the datasheet are not built yet.
+
+`make mc` has been run only as mc-short-tt, at tt for seeds 1 and 2 and before the bias change
+of the headroom fix: the untrimmed offset was 0.42 to 0.47 mV RMS and the trimmed one 51 to 68 uV
+RMS over the nine supply and temperature conditions, ratios 6.3 to 9.2, with no failed
+simulation. Its full run of 16 seeds at tt, ss and ff takes about three hours at two jobs and has
+not been made.
 
 Rows that are not met, and parts that are not built, stand in signoff/pending with their
 reasons.
@@ -122,24 +145,33 @@ Each figure quoted in the project's documents comes from one of the runs in the 
 
 | run | what was run | date |
 |---|---|---|
+| ci-0f17ae7 | `.ci/run` in a fresh clone of commit 0f17ae7 with an empty HOME: `make test`, which runs `make layout`, `signoff run signoff/gm1.toml` and `signoff run signoff/hammer_slice.toml`, every bench at every corner with gm1 extracted, 16 seeds per corner in the trim bench | 2026-12-23 |
 | ci-ee4c0cf | `.ci/run` in a fresh clone of commit ee4c0cf with an empty HOME: `make test`, which runs `signoff run signoff/hammer_slice.toml`, every bench at every corner, 16 seeds per corner in the trim bench | 2026-12-23 |
 | signoff-7239df6 | `make test` at commit 7239df6, where the trim bench still ran without the kit's compatibility mode (doc/failures.rst, section 6.3) | 2026-12-23 |
 | gmin-seed12 | at commit 7239df6, the two offset decks of the trim bench for seed 12 at tt, run again at gmin 1e-12, 1e-15 and 1e-18 | 2026-12-23 |
 | ripple-flp0-seed12 | at commit 7239df6, the ripple deck of the trim bench for seed 12 at tt, run again with every FLP at 0 | 2026-12-23 |
 | static-gain | the noise bench at tt and ss_cold, run again as an AC analysis at 500 Hz | 2026-12-23 |
 | block benches | first-cut benches of each leaf cell at the four corners, kept only in scratch folders, not in the repository | 2026-12-23 |
+| redraw-netgen | netgen matching of each hand-drawn leaf schematic against the netlist of its first cut, in a scratch folder | 2026-12-23 |
+| trim-tt-seed3, trim-tt-seed7 | `make trim CORNER=tt SEED=3` and `SEED=7` on the schematic, with the latch of the first-cut review | 2026-12-23 |
+| search-ss-seed6 | the search deck of `make trim CORNER=ss VDD=1.62 TEMP=125 SEED=6`, the trim condition of ss_hot, run with and without the resolved trim-clock edges (doc/failures.rst, section 7.6) | 2026-12-23 |
+| trim-ss_hot-seed6 | `make trim CORNER=ss VDD=1.62 TEMP=125 SEED=6` on the schematic with the lvt cascodes | 2026-12-23 |
+| headroom-extracted | `signoff sim signoff/hammer_slice.toml headroom` at the four corners and at ff, 1.62 V, 125 C, gm1 extracted, for four widths of MPCR | 2026-12-23 |
+| mc-short-tt | `make mc MC_CORNERS=tt MC_SEEDS="1 2"` on the schematic, before the bias change of the headroom fix | 2026-12-23 |
 
-The next table gives the wall time of each bench in ci-ee4c0cf, with eight runs in parallel on
-eight cores, against the budgets of the plan. The whole of `.ci/run` took 31 minutes, over the
-30-minute aim.
+The next table gives the wall time of each bench in ci-0f17ae7, with eight runs in parallel on
+eight cores, against the budgets of the first-cut review (F4). The whole of `.ci/run` took
+90 minutes, against the aim of 30, so the time budgets stay in signoff/pending.
 
 | bench | tt | ss_hot | ss_cold | ff_cold | budget |
 |---|---|---|---|---|---|
-| trim, slowest of 16 seeds | 145 s | 148 s | 149 s | 160 s | 120 s |
-| tb | 273 s | 283 s | 258 s | 470 s | 240 s |
-| system | 396 s | 345 s | 364 s | 770 s | 360 s |
-| stab | 17 s | 28 s | 18 s | 20 s | |
-| noise | | 6 s | | | |
+| trim, slowest of 16 seeds | 430 s | 494 s | 450 s | 406 s | 90 s |
+| tb | 680 s | 745 s | 632 s | 1180 s | 180 s |
+| system | 1497 s | 1257 s | 1297 s | 2023 s | 300 s |
+| stab | 31 s | 60 s | 43 s | 41 s | |
+| headroom | 17 s | 12 s | 16 s | 6 s (8 s at 1.62 V, 125 C) | |
+| noise | | 8 s | | | |
 
-The trim bench, the testbench and the system bench are over their budgets, the last two most at
-ff_cold. This is an open item.
+The drawn gm1 brings 5 pF of wiring and coupling capacitance into every bench, and the trim
+search runs at the tight truncation tolerance that the decision path needs (doc/failures.rst,
+sections 7.5 to 7.7).
