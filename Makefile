@@ -96,7 +96,7 @@ trim: netlist cosim $(SPICEINIT)
 	  echo ".temp $(TEMP)"; echo ".param vdd=$(VDD)"; } > $(TRIM_RUN)/header.spice
 	@cat $(patsubst %,$(NETLIST)/%.spice,$(CELLS)) > $(TRIM_RUN)/cells.spice
 	SIGNOFF_DIR=$(abspath $(TRIM_RUN)) SIGNOFF_HEADER=$(abspath $(TRIM_RUN))/header.spice \
-	  SIGNOFF_NETLIST=$(abspath $(TRIM_RUN))/cells.spice SIGNOFF_VDD=$(VDD) \
+	  SIGNOFF_NETLIST=$(abspath $(TRIM_RUN))/cells.spice SIGNOFF_VDD=$(VDD) SIGNOFF_TEMP=$(TEMP) \
 	  SPICE_USERINIT_DIR=$(abspath $(dir $(SPICEINIT))) $(PYTHON) benches/trim.py
 
 # ----------------------------------------------------------------------------

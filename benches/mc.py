@@ -55,18 +55,20 @@ def run_seed(folder, library, netlist, corner, seed):
     # Offsets
     for (vdd, temp), condition in zip(CONDITIONS, NAMES):
         for state in STATES:
-            code = 0 if state == "untrimmed" else record["code"]
-            key = f"{state} {condition}"
             record[state][condition] = None
-            if run is None or code is None:
-                record["failures"][key] = "no code, the search failed" if run else "the bench could not be set up"
-                continue
-            try:
-                found = trim.static_offset(run, code, vdd, f"{state}_{vdd:g}V_{temp:g}C",
-                                           [f".temp {temp}", f".param vdd={vdd}"])
-                record[state][condition] = found["offset"]
-            except (trim.TrimError, OSError) as error:
-                record["failures"][key] = str(error)
+        if run is None or record["code"] is None:
+            for state in STATES:
+                record["failures"][f"{state} {condition}"] = ("no code, the search failed" if run
+                                                              else "the bench could not be set up")
+            continue
+        try:
+            found = trim.static_offsets(run, [0, record["code"]], vdd, f"{vdd:g}V_{temp:g}C",
+                                        [f".temp {temp}", f".param vdd={vdd}"])
+            for state, reading in zip(STATES, found):
+                record[state][condition] = reading["offset"]
+        except (trim.TrimError, OSError) as error:
+            for state in STATES:
+                record["failures"][f"{state} {condition}"] = str(error)
 
     record["seconds"] = round(time.monotonic() - start)
     result.write_text(json.dumps(record, indent=1) + "\n")

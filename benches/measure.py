@@ -64,10 +64,13 @@ def uniform(time, value, start, stop, points):
 # Sine fit and ripple
 # ----------------------------------------------------------------------------
 
-def sine_fit(time, value, frequency):
-    """Least-squares amplitude, phase and offset of one tone, with a linear drift."""
+def sine_fit(time, value, frequency, drift=True):
+    """Least-squares amplitude, phase and offset of one tone, with a linear drift if asked."""
     omega = 2 * math.pi * frequency
-    basis = np.column_stack([np.sin(omega * time), np.cos(omega * time), np.ones_like(time), time - time.mean()])
+    columns = [np.sin(omega * time), np.cos(omega * time), np.ones_like(time)]
+    if drift:
+        columns.append(time - time.mean())
+    basis = np.column_stack(columns)
     weights, *_ = np.linalg.lstsq(basis, value, rcond=None)
     amplitude = math.hypot(weights[0], weights[1])
     return amplitude, math.atan2(weights[1], weights[0]), weights[2], value - basis @ weights
@@ -92,7 +95,7 @@ def ripple(time, value, chop_frequency, start, stop, signal_frequency=None):
     periods = round((stop - start) / period)
     if periods < 2:
         raise MeasureError("the ripple window holds fewer than two chopping periods")
-    stop = start + periods * period
+    stop = min(stop, start + periods * period)
     results = []
     for first, last in ((start, stop), (start, start + periods // 2 * period), (start + periods // 2 * period, stop)):
         grid, trace = uniform(time, value, first, last, 400 * round((last - first) / period))
@@ -107,16 +110,21 @@ def ripple(time, value, chop_frequency, start, stop, signal_frequency=None):
 
 
 def gain_db(time, output, source, frequency, start, stop):
-    """Closed-loop gain at one frequency over whole signal periods."""
-    periods = math.floor((stop - start) * frequency + 1e-9)
-    if periods < 1:
-        raise MeasureError("the gain window holds no whole signal period")
-    stop = start + periods / frequency
-    points = 20000 * periods
+    """Closed-loop gain at one frequency over whole half periods of the signal.
+
+    The output and the source are fitted alike, with a tone and an offset only.
+    Over half a period a linear drift looks much like the tone itself, and
+    fitting one read the gain 0.1 dB low at ss_cold.
+    """
+    halves = math.floor((stop - start) * 2 * frequency + 1e-9)
+    if halves < 1:
+        raise MeasureError("the gain window holds no whole half period of the signal")
+    stop = min(stop, start + halves / (2 * frequency))
+    points = 10000 * halves
     grid, out = uniform(time, output, start, stop, points)
     _, into = uniform(time, source, start, stop, points)
-    out_amplitude = sine_fit(grid, out, frequency)[0]
-    in_amplitude = sine_fit(grid, into, frequency)[0]
+    out_amplitude = sine_fit(grid, out, frequency, drift=False)[0]
+    in_amplitude = sine_fit(grid, into, frequency, drift=False)[0]
     if in_amplitude <= 0:
         raise MeasureError("the source carries no signal")
     return 20 * math.log10(out_amplitude / in_amplitude)
@@ -179,13 +187,14 @@ def phase_margin(frequency, loop):
 
 CHOP_FREQUENCY   = 50e3
 SIGNAL_FREQUENCY = 500.0
+GAIN_WINDOW      = 1e-3
 
 
 def tb(folder):
     time, (output, source) = read_wrdata(folder / "tb.txt", 2)
     end = time[-1]
-    yield "gain_db", gain_db(time, output, source, SIGNAL_FREQUENCY, end - 2e-3, end)
-    whole, first, second = ripple(time, output, CHOP_FREQUENCY, end - 1e-3, end, SIGNAL_FREQUENCY)
+    yield "gain_db", gain_db(time, output, source, SIGNAL_FREQUENCY, end - GAIN_WINDOW, end)
+    whole, first, second = ripple(time, output, CHOP_FREQUENCY, end - GAIN_WINDOW, end, SIGNAL_FREQUENCY)
     yield "ripple_pp", whole
     yield "ripple_half_ratio", max(first, second) / max(min(first, second), 1e-15)
 
@@ -387,8 +396,8 @@ def system(folder):
     yield "startup_ripple_pp", ripple(time, diff, CHOP_FREQUENCY, STARTUP_TIME - 2 * period, STARTUP_TIME)[0]
     yield "code", serial_code(time, data, clock, done, vdd)
     end = time[-1]
-    yield "gain_db", gain_db(time, diff, source, SIGNAL_FREQUENCY, end - 2e-3, end)
-    whole, first, second = ripple(time, diff, CHOP_FREQUENCY, end - 1e-3, end, SIGNAL_FREQUENCY)
+    yield "gain_db", gain_db(time, diff, source, SIGNAL_FREQUENCY, end - GAIN_WINDOW, end)
+    whole, first, second = ripple(time, diff, CHOP_FREQUENCY, end - GAIN_WINDOW, end, SIGNAL_FREQUENCY)
     yield "ripple_pp", whole
     yield "ripple_half_ratio", max(first, second) / max(min(first, second), 1e-15)
 

@@ -15,7 +15,7 @@
 *   220 us           start-up figures, normal mode with FLP = 0
 *   300 us           TEST asserted, the trim runs through 30 trim-clock cycles
 *   1.9 ms           bridge signal starts, closed loop with the found code
-*   3.5 to 5.5 ms    gain and ripple
+*   2.1 to 3.1 ms    gain and ripple, half a signal period
 vsup    vdd      0        pwl(0 0 20u {vdd})
 ibias   vdd      ibias    1u
 vrst    rst_src  0        pwl(0 0 40u 0 40.002u {vdd})
@@ -51,20 +51,34 @@ cload_n outn 0 5p
 
 * Trapezoidal integration rings on the 10 pF input plates and reads the
 * chopped gain high, as in the testbench.
-.option method=gear
+.option method=gear klu
 
 .control
 * With the loose truncation tolerance of the other benches, single time steps
-* of a nanosecond crossed whole gate transitions of the decision path. The
-* trim runs at the tight one, and the closed loop after it, from 1.9 ms, at
-* the sign-off setting again.
-set xtrtol=1
-stop when time=1.9m
+* of a nanosecond crossed whole gate transitions of the decision path. From
+* TEST to 1.9 ms every trim-clock edge is taken at the tight tolerance until
+* the path has settled 1 us later, and all else at the sign-off setting.
+set xtrtol=7
+let edge = 300u
+while edge < 1.9m
+  stop when time = $&edge
+  let settled = edge + 1u
+  stop when time = $&settled
+  let edge = edge + 25u
+end
+
 save v(outp) v(outn) v(sp) v(sn) v(done) v(sdo) v(tclk) v(vdd)
 save v(xdut.xcore.xcore.o1p) v(xdut.xcore.xcore.o1n) v(xdut.eq) v(xdut.decision)
-tran 1u 5.5m
-set xtrtol=7
-resume
+tran 1u 3.1m
+let edge = 300u
+while edge < 1.9m
+  set xtrtol=1
+  resume
+  set xtrtol=7
+  resume
+  let edge = edge + 25u
+end
+
 wrdata system.txt v(outp)-v(outn) (v(outp)+v(outn))/2 v(sp)-v(sn) v(done) v(sdo) v(tclk) v(vdd) v(xdut.xcore.xcore.o1p)-v(xdut.xcore.xcore.o1n) v(xdut.eq) v(xdut.decision)
 .endc
 .end

@@ -1,6 +1,7 @@
 # ============================================================================
 # trim.py  production trim on transistors, then offsets and ripple
 # ============================================================================
+import argparse
 import math
 import os
 import re
@@ -20,6 +21,7 @@ TRIM_VDD        = 1.8
 TRIM_TEMP       = 27
 TRIM_STOP       = 1.55e-3
 SEARCH_STEP     = "2u"
+RIPPLE_STEP     = "100n"
 RIPPLE_STOP     = 0.2e-3
 RIPPLE_START    = 0.1e-3
 OUTPUT_LIMIT    = 0.3
@@ -34,8 +36,22 @@ DECISION_NETS    = ["tclk", "xdut.eq", "xdut.decision", f"{CORE}.o1p", f"{CORE}.
 DECISION_VECTORS = ["v(tclk)", "v(xdut.eq)", "v(xdut.decision)", f"v({CORE}.o1p)-v({CORE}.o1n)"]
 
 # With the loose truncation tolerance of the other benches, single time steps
-# of a nanosecond crossed whole gate transitions of the decision path.
-DECISION_ACCURACY = ["set xtrtol=1"]
+# of a nanosecond crossed whole gate transitions of the decision path. The
+# search runs at the tight one from each trim-clock edge until the path has
+# settled, and at the loose one in between, where only the integration runs.
+EDGE_ACCURACY     = "set xtrtol=1"
+QUIET_ACCURACY    = "set xtrtol=7"
+CLOCK_FIRST_EDGE  = 25e-6
+CLOCK_HALF_PERIOD = 25e-6
+EDGE_SETTLING     = 1e-6
+
+# The choppers halt in trim mode, so the search holds the chopping clock low. A
+# pulse source cuts the time step at each of its edges even between equal
+# levels, so the held clock has none within the run.
+HELD_CLOCK = "alter @vclk[pulse] = [ 0 0 1 5n 5n 1 2 ]"
+
+# KLU factors the extracted gm1 three times faster than the default solver.
+SOLVER = [".option klu"]
 
 
 class TrimError(Exception):
@@ -129,7 +145,8 @@ class Run:
         (self.folder / "hammer_slice.spice").write_text(top)
         self.common = [f".include {self.header}", f".include {self.netlist}", f".include {kit}",
                        f".include {ROOT / 'spice/ccia.spice'}", f".include {self.folder / 'hammer_slice.spice'}",
-                       f".include {ROOT / 'benches/trim_clock.spice'}", f".include {ROOT / 'benches/offset_rig.spice'}"]
+                       f".include {ROOT / 'benches/trim_clock.spice'}", f".include {ROOT / 'benches/offset_rig.spice'}",
+                       *SOLVER]
 
     def deck(self, name, settings, control, extra=()):
         lines = [f"* {name}", *self.common, *extra, ".param " + " ".join(f"{key}={value}" for key, value in settings.items()),
@@ -150,14 +167,33 @@ def bits(code):
     return {f"flp{bit}": (code >> bit) & 1 for bit in range(8)}
 
 
+def edge_windows(stop):
+    """Start and end of the tight-tolerance window after every trim-clock edge."""
+    windows, edge = [], CLOCK_FIRST_EDGE
+    while edge < stop:
+        windows.append((edge, min(edge + EDGE_SETTLING, stop)))
+        edge += CLOCK_HALF_PERIOD
+    return windows
+
+
+def windowed_transient(step, stop, windows):
+    """A transient that halts at each window edge to switch the truncation tolerance."""
+    halts = [moment for window in windows for moment in window if moment < stop]
+    lines = [QUIET_ACCURACY, *(f"stop when time={moment:.9g}" for moment in halts), f"tran {step} {stop:.9g}"]
+    for index in range(len(halts)):
+        lines += [EDGE_ACCURACY if index % 2 == 0 else QUIET_ACCURACY, "resume"]
+    return lines
+
+
 def trim(run):
     """The search at 27 C and 1.8 V; returns the code on the slices and the decision figures."""
     measures = [f"meas tran level{bit} find v({net}) at={TRIM_STOP - 5e-6}" for bit, net in enumerate(CODE_NETS)]
-    control = [*DECISION_ACCURACY,
-               f"save v(done) {' '.join(f'v({net})' for net in CODE_NETS)} {' '.join(f'v({net})' for net in DECISION_NETS)}",
-               f"tran {SEARCH_STEP} {TRIM_STOP}", *measures, f"meas tran done_level find v(done) at={TRIM_STOP - 5e-6}",
+    control = [f"save v(done) {' '.join(f'v({net})' for net in CODE_NETS)} {' '.join(f'v({net})' for net in DECISION_NETS)}",
+               HELD_CLOCK, *windowed_transient(SEARCH_STEP, TRIM_STOP, edge_windows(TRIM_STOP)),
+               *measures, f"meas tran done_level find v(done) at={TRIM_STOP - 5e-6}",
                f"wrdata search.txt {' '.join(DECISION_VECTORS)}"]
-    log = run.deck("search", {"test": 1, "tclk_high": 1, "clk_low": 0, "clk_high": 1}, control,
+
+    log = run.deck("search", {"test": 1, "tclk_high": 1, "clk_low": 0, "clk_high": 0}, control,
                    extra=TRIM_CONDITION)
     found = values(log, [f"level{bit}" for bit in range(8)] + ["done_level"])
     if found["done_level"] < 0.8 * TRIM_VDD:
@@ -169,26 +205,43 @@ def trim(run):
     return code, wrong, late
 
 
-def static_offset(run, code, vdd, label, extra=()):
-    """First-stage offset, its second-stage share, and the feedback-plate reading for one code."""
-    readings = {}
-    for phase, level in (("phase1", 1), ("phase2", 0)):
-        control = [f"option gmin={OFFSET_GMIN}", "op",
-                   f"let vg = v({CORE}.vgp) - v({CORE}.vgn)", f"let vfb = v({CORE}.fbp) - v({CORE}.fbn)",
-                   "let vout = v(outp) - v(outn)",
-                   'echo "vg = $&vg"', 'echo "vfb = $&vfb"', 'echo "vout = $&vout"']
-        log = run.deck(f"offset_{label}_{phase}", {"rst_init": 1, "clk_low": level, "clk_high": level, **bits(code)}, control, extra)
-        readings[phase] = values(log, ["vg", "vfb", "vout"])
-        if abs(readings[phase]["vout"]) > OUTPUT_LIMIT:
-            raise TrimError(f"{label} {phase}: the output rests at {readings[phase]['vout']:.3f} V, outside +-{OUTPUT_LIMIT} V")
-    offset, share = first_stage_offset(readings["phase1"]["vg"], readings["phase2"]["vg"])
-    plate = first_stage_offset(readings["phase1"]["vfb"], readings["phase2"]["vfb"])[0]
-    output = output_offset(readings["phase1"]["vout"], readings["phase2"]["vout"])
-    return {"offset": offset, "share": share, "plate": plate, "output": output}
+def static_offsets(run, codes, vdd, label, extra=()):
+    """First-stage offset, second-stage share and feedback-plate reading of each code.
+
+    Every code is read in both static chopper phases, one operating point after
+    another in one deck, by altering the flip pins and the chopping clock.
+    """
+    control = [f"option gmin={OFFSET_GMIN}"]
+    for index, code in enumerate(codes):
+        control += [f"alter v{pin} dc = {level * vdd:.6g}" for pin, level in bits(code).items()]
+        for phase, level in (("phase1", 1), ("phase2", 0)):
+            name = f"c{index}_{phase}"
+            control += [f"alter @vclk[pulse] = [ {level * vdd:.6g} {level * vdd:.6g} 10u 5n 5n 9.995u 20u ]", "op",
+                        f"let vg_{name} = v({CORE}.vgp) - v({CORE}.vgn)",
+                        f"let vfb_{name} = v({CORE}.fbp) - v({CORE}.fbn)",
+                        f"let vout_{name} = v(outp) - v(outn)",
+                        f'echo "vg_{name} = $&vg_{name}"', f'echo "vfb_{name} = $&vfb_{name}"',
+                        f'echo "vout_{name} = $&vout_{name}"']
+    log = run.deck(f"offsets_{label}", {"rst_init": 1, "clk_low": 1, "clk_high": 1, **bits(codes[0])}, control, extra)
+    results = []
+    for index, code in enumerate(codes):
+        readings = {}
+        for phase in ("phase1", "phase2"):
+            name = f"c{index}_{phase}"
+            found = values(log, [f"vg_{name}", f"vfb_{name}", f"vout_{name}"])
+            readings[phase] = {key: found[f"{key}_{name}"] for key in ("vg", "vfb", "vout")}
+            if abs(readings[phase]["vout"]) > OUTPUT_LIMIT:
+                raise TrimError(f"{label} code {code} {phase}: the output rests at {readings[phase]['vout']:.3f} V, "
+                                f"outside +-{OUTPUT_LIMIT} V")
+        offset, share = first_stage_offset(readings["phase1"]["vg"], readings["phase2"]["vg"])
+        plate = first_stage_offset(readings["phase1"]["vfb"], readings["phase2"]["vfb"])[0]
+        output = output_offset(readings["phase1"]["vout"], readings["phase2"]["vout"])
+        results.append({"offset": offset, "share": share, "plate": plate, "output": output})
+    return results
 
 
 def ripple(run, code):
-    control = ["save v(outp) v(outn)", f"tran 100n {RIPPLE_STOP}", "wrdata ripple.txt v(outp)-v(outn)"]
+    control = ["save v(outp) v(outn)", f"tran {RIPPLE_STEP} {RIPPLE_STOP}", "wrdata ripple.txt v(outp)-v(outn)"]
     run.deck("ripple", {"clk_low": 0, "clk_high": 1, **bits(code)}, control)
     time, (output,) = measure.read_wrdata(run.folder / "ripple.txt", 1)
     return measure.ripple(time, output, measure.CHOP_FREQUENCY, RIPPLE_START, RIPPLE_STOP)
@@ -198,15 +251,15 @@ def ripple(run, code):
 # Bench
 # ----------------------------------------------------------------------------
 
-def figures(run, vdd):
+def figures(run, vdd, temp, with_ripple=True):
     code, wrong, late = trim(run)
-    untrimmed_at_trim = static_offset(run, 0, TRIM_VDD, "untrimmed_at_trim", TRIM_CONDITION)
-    trimmed_at_trim = static_offset(run, code, TRIM_VDD, "trimmed_at_trim", TRIM_CONDITION)
-    untrimmed = static_offset(run, 0, vdd, "untrimmed")
-    trimmed = static_offset(run, code, vdd, "trimmed")
-    opposite = static_offset(run, complement(code), vdd, "complement")
-    whole, first, second = ripple(run, code)
-    return {
+    untrimmed, trimmed, opposite = static_offsets(run, [0, code, complement(code)], vdd, "at_corner")
+    if (vdd, temp) == (TRIM_VDD, TRIM_TEMP):
+        untrimmed_at_trim, trimmed_at_trim = untrimmed, trimmed
+    else:
+        untrimmed_at_trim, trimmed_at_trim = static_offsets(run, [0, code], TRIM_VDD, "at_trim", TRIM_CONDITION)
+    whole, first, second = ripple(run, code) if with_ripple else (None, None, None)
+    result = {
         "code":                 code,
         "wrong_decisions":      wrong,
         "late_decisions":       late,
@@ -223,17 +276,26 @@ def figures(run, vdd):
         "vos_fixed":            fixed_part(trimmed["offset"], opposite["offset"]),
         "vos_leak":             trimmed["offset"] - trimmed["plate"],
         "vos_settled":          abs(trimmed["plate"]),
-        "ripple_pp":            whole,
-        "ripple_half_ratio":    max(first, second) / max(min(first, second), 1e-15),
     }
+    if with_ripple:
+        result["ripple_pp"] = whole
+        result["ripple_half_ratio"] = max(first, second) / max(min(first, second), 1e-15)
+    return result
 
 
-def main():
+def main(argv):
+    options = argparse.ArgumentParser(description="production trim of one seed")
+    options.add_argument("--ripple-corners", help="comma-separated corners that take the ripple transient, all if not given")
+    arguments = options.parse_args(argv)
     try:
         folder = Path(os.environ["SIGNOFF_DIR"])
         run = Run(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
         vdd = float(os.environ["SIGNOFF_VDD"])
-        for name, value in figures(run, vdd).items():
+        temp = float(os.environ.get("SIGNOFF_TEMP", TRIM_TEMP))
+        with_ripple = True
+        if arguments.ripple_corners is not None:
+            with_ripple = os.environ["SIGNOFF_CORNER"] in arguments.ripple_corners.split(",")
+        for name, value in figures(run, vdd, temp, with_ripple).items():
             print(f"{name} = {value:.6g}")
     except (TrimError, measure.MeasureError, KeyError) as error:
         print(f"trim.py: {error}", file=sys.stderr)
@@ -242,4 +304,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv[1:]))

@@ -78,6 +78,21 @@ def test_gain_of_one_hundred_is_forty_db():
     assert measure.gain_db(time, source, output, 500, 1e-3, 3e-3) == pytest.approx(-40.0, abs=0.01)
 
 
+def test_gain_over_half_a_period_with_a_lag():
+    time = np.linspace(0, 1.2e-3, 120001)
+    source = 1e-3 * np.sin(2 * math.pi * 500 * time)
+    output = 0.1 * np.sin(2 * math.pi * 500 * time - 0.1) - 0.03 + triangle(time, 50e3, 5e-3)
+    assert measure.gain_db(time, output, source, 500, 0.2e-3, 1.2e-3) == pytest.approx(40.0, abs=0.01)
+    assert measure.gain_db(time, output / 2, source, 500, 0.2e-3, 1.2e-3) == pytest.approx(33.98, abs=0.01)
+    assert measure.gain_db(time, source, output, 500, 0.2e-3, 1.2e-3) == pytest.approx(-40.0, abs=0.01)
+
+
+def test_gain_window_under_half_a_period_fails():
+    time = np.linspace(0, 1.2e-3, 12001)
+    with pytest.raises(measure.MeasureError, match="no whole half period"):
+        measure.gain_db(time, time, time, 500, 0.3e-3, 1.2e-3)
+
+
 def test_gain_window_outside_run_fails():
     time = np.linspace(0, 1e-3, 1001)
     with pytest.raises(measure.MeasureError, match="outside the run"):
