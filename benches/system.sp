@@ -14,7 +14,10 @@
 *   40 us            RST_N released on a chopping edge
 *   220 us           start-up figures, normal mode with FLP = 0
 *   300 us           TEST asserted, the trim runs through 30 trim-clock cycles
+*   1.775 ms         DONE, the code is read out on SDO
+*   1.78 ms          chopping clock restarts
 *   1.9 ms           bridge signal starts, closed loop with the found code
+*   2.25 ms          trim clock stops
 *   2.1 to 3.1 ms    gain and ripple, half a signal period
 vsup    vdd      0        pwl(0 0 20u {vdd})
 ibias   vdd      ibias    1u
@@ -27,9 +30,12 @@ vflp    flp      0        0
 * ----------------------------------------------------------------------------
 * Clocks, 50 kHz chopping and 20 kHz trim
 * ----------------------------------------------------------------------------
-vclk    clk_src  0        pulse(0 {vdd} 20u 5n 5n 9.995u 20u)
+* clkgen halts the choppers in trim mode, so the chopping clock stops from just
+* before TEST until DONE, where nothing samples it.
+vclk    clk_src  clk_run  pulse(0 {vdd} 20u 5n 5n 9.995u 20u 14)
+vclk2   clk_run  0        pulse(0 {vdd} 1.78m 5n 5n 9.995u 20u)
 rclk    clk_src  chop_clk 500
-xtclk   tclk_src trim_clock high={vdd}
+xtclk   tclk_src trim_clock_burst high={vdd}
 rtclk   tclk_src tclk     500
 
 * ----------------------------------------------------------------------------

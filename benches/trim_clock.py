@@ -25,12 +25,31 @@ def ramp(start, rising):
     return [f"{(start + EDGE) * 1e9:.0f}n {{high*{1.0 if rising else 0.0:.2f}}}"]
 
 
+BURST  = 45
+
+
+def cycle(start, resolved):
+    """One period from a rising edge, with resolved edges or plain ramps."""
+    shape = edge if resolved else ramp
+    return [*shape(start, True), f"{(start + PERIOD / 2) * 1e9:.0f}n {{high}}", *shape(start + PERIOD / 2, False),
+            f"{(start + PERIOD) * 1e9:.0f}n 0"]
+
+
+def subcircuit(name, points, repeat):
+    lines = [f".subckt {name} out params: high=1.8", "vclock out 0 pwl("]
+    for index in range(0, len(points), 6):
+        lines.append("+ " + "  ".join(points[index:index + 6]))
+    lines.append(f"+ ) r={FIRST * 1e9:.0f}n" if repeat else "+ )")
+    lines.append(f".ends {name}")
+    return lines
+
+
 def source():
-    points = ["0 0", f"{FIRST * 1e9:.0f}n 0", *edge(FIRST, True),
-              f"{(FIRST + PERIOD / 2) * 1e9:.0f}n {{high}}", *edge(FIRST + PERIOD / 2, False),
-              f"{(FIRST + PERIOD) * 1e9:.0f}n 0", *ramp(FIRST + PERIOD, True),
-              f"{(FIRST + 3 * PERIOD / 2) * 1e9:.0f}n {{high}}", *ramp(FIRST + 3 * PERIOD / 2, False),
-              f"{(FIRST + 2 * PERIOD) * 1e9:.0f}n 0"]
+    start = ["0 0", f"{FIRST * 1e9:.0f}n 0"]
+    repeated = [*start, *cycle(FIRST, True), *cycle(FIRST + PERIOD, False)]
+    burst = [*start]
+    for index in range(BURST):
+        burst += cycle(FIRST + index * PERIOD, index % 2 == 0)
     lines = ["* " + "=" * 76,
              "* trim_clock.spice  trim clock with resolved edges, written by trim_clock.py",
              "* " + "=" * 76,
@@ -40,12 +59,11 @@ def source():
              "* corner every 0.5 ns there keeps the simulator from taking a whole",
              "* regeneration in one time step, which read a comparison of -0.46 V as",
              "* positive at ss.",
-             ".subckt trim_clock out params: high=1.8",
-             "vclock out 0 pwl("]
-    for index in range(0, len(points), 6):
-        lines.append("+ " + "  ".join(points[index:index + 6]))
-    lines.append(f"+ ) r={FIRST * 1e9:.0f}n")
-    lines.append(".ends trim_clock")
+             *subcircuit("trim_clock", repeated, True),
+             "",
+             f"* The same clock for {BURST} cycles, then held low, for a bench that stops",
+             "* clocking once the code has been read out.",
+             *subcircuit("trim_clock_burst", burst, False)]
     return "\n".join(lines) + "\n"
 
 
