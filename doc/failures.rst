@@ -239,3 +239,70 @@ iterations a point. The Gear setting and the tolerances that were tried (KLU, ch
 point, so the deck keeps its settings and the time-outs of tb and system were raised. The time
 budgets of the benches stay pending.
 
+7.8 The static gain missed its budget at the slow corners
+---------------------------------------------------------
+
+With gm1 extracted, the stab bench read a static gain of 39.874 dB at tt and ff_cold, 39.855 dB
+at ss_cold and 39.836 dB at ss_hot, against the 39.869 dB (98.5) of the budget. AC runs on the
+stab deck, changed one element at a time (build/diag), split the shortfall into these parts.
+
+- Ratio. The capacitor network with an ideal amplifier of gain 1e5 in place of the core read
+  0.62% (ss_hot) to 0.93% (ff_cold) low, and 0.05% low with the four pseudo-resistors replaced
+  by 1e18 ohm. The ratio error is the capacitance of the pseudo-resistors across Cfb, and it
+  grows with their length.
+- Finite gain. The forward gain from vg to the outputs was 1.8e4 (ss_hot) to 3.3e4 (ss_cold)
+  at DC, of which gm2 gave only 34. Its lvt input pair at L = 1 has a gds of 0.8 uS at 2 uA,
+  four times that of its load. This cost 0.4 to 0.6%.
+- Bandwidth. The quadrature part of 1/T at 500 Hz costs about x^2/2, where x, the inverse of
+  the loop-gain magnitude, is 0.07 to 0.12.
+- Leakage at 125 C. The zero-bias junctions of the pseudo-resistors conduct about 70 pS across
+  Cfb, which puts a high-pass at 107 Hz into the static loop (0.7 Hz at tt). Each virtual
+  ground sees 1.1 nS to AC ground (35 pS at tt), which was not traced further, and the
+  zero-bias junctions of the switches on vg are the likely source. The lead of the
+  high-pass cancels part of the loop's lag at 500 Hz, so at ss_hot the loss goes with
+  (x - g)^2/2, where g = 107 Hz / 500 Hz = 0.21, and a smaller Cm makes it larger. In chopped
+  operation the feedback plates carry the signal at fchop, where 70 pS is small against
+  4 fchop Cfb (20 nS).
+
+Three attempts were made, each with stab at the four corners (runs build/sim/stab_CORNER_aN,
+the first cut as a0).
+
+1. The Miller capacitors CMA and CMB at MF = 14 (25.2 pF) instead of 22 (39.6 pF) raised the
+   loop gain at 500 Hz by 1.57 and the crossover to 11.2 kHz at ff_cold. tt, ss_cold and
+   ff_cold gained 0.011 to 0.032 dB, but ss_hot fell to 39.800 dB, as the (x - g)^2 term
+   predicts. The ripple would have grown with 1/Cm to about 51.7 mV (from 32.9 mV, not run).
+   Reverted.
+2. The gm2 input pair MPA and MPB2 at L = 4 instead of 1 (W = 60) cut its gds at tt from 0.82
+   to 0.14 uS, and gm/Id fell from 18 to 16. The DC gain of gm2 rose from 34 to 83 at ss_hot,
+   which read 39.868 dB, 0.001 dB short. Input noise at 50 kHz at ss_hot rose from 28.6 to
+   29.2 nV/rtHz (runs noise_a0, noise_a2).
+3. With attempt 2 kept, the pseudo-resistors MRP1, MRP2, MRN1 and MRN2 at L = 0.5 instead of 1
+   lowered the ratio error of the network to 0.42% (ss_hot) to 0.56% (ff_cold). At ss_hot the
+   high-pass rose to 114 Hz, which takes back most of the gain there. L = 0.35 and 0.25 raise
+   it to 155 and 517 Hz as the channel starts to leak, so 0.5 is the shortest length that
+   helps at ss_hot. Every corner met the budget.
+
+The static gain of each attempt is given in the next table, in dB.
+
+==================================  ======  ======  =======  =======
+attempt                             tt      ss_hot  ss_cold  ff_cold
+==================================  ======  ======  =======  =======
+first cut                           39.874  39.836  39.855   39.874
+attempt 1, Cm 25.2 pF               39.893  39.800  39.887   39.885
+attempt 2, gm2 input pair L 4       39.897  39.868  39.877   39.894
+attempt 3, pseudo-resistors L 0.5   39.920  39.873  39.903   39.926
+==================================  ======  ======  =======  =======
+
+Every phase margin of the stab bench stayed above 50 degrees in every attempt. The least was
+pm_cm1 at ss_cold, 57.5 degrees in the first cut and attempt 1 and 61.8 degrees in attempts 2
+and 3. pm_diff was 86.2 to 98.7 degrees. With attempt 3, tb read a chopped gain of 39.901,
+39.852, 39.826 and 39.914 dB at tt, ss_hot, ss_cold and ff_cold, 0.14% (ff_cold) to 0.88%
+(ss_cold) under the static gain, with 15.6 uA at tt (runs tb_CORNER_a3), and the noise bench read
+29.2 nV/rtHz at ss_hot (run noise_a3). The first cut read 39.769 dB in the same tb bench at
+ss_cold, 0.99% under its static gain (run tb_ss_cold_a0). Cm is unchanged, so the ripple
+estimate stays at 32.9 mV.
+
+Fix: gm2's input pair is L = 4 and the pseudo-resistors are L = 0.5. The margin at ss_hot is
+0.004 dB. The trim and system benches were not rerun. In trim mode gm2 drives the latch, and its
+input pair now adds about 0.5 pF to each gm2 input beside the 3.5 pF of CIP and CIN. The gain at
+the crossings has not been run.
