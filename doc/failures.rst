@@ -306,3 +306,44 @@ Fix: gm2's input pair is L = 4 and the pseudo-resistors are L = 0.5. The margin 
 0.004 dB. The trim and system benches were not rerun. In trim mode gm2 drives the latch, and its
 input pair now adds about 0.5 pF to each gm2 input beside the 3.5 pF of CIP and CIN. The gain at
 the crossings has not been run.
+
+7.9 The benches stay over their CI time with the drawn first stage
+------------------------------------------------------------------
+
+Almost all of the time goes into the clock edges. After each chopping edge the two clock
+generators, the choppers and the charge they move take about 65 time points in the first
+microsecond at 4 to 6 solver iterations a point, and each point costs about 6 ms of device
+evaluation for some 800 transistors, most of it in the extracted gm1 (422 devices, 2835
+capacitors) and the kit cells. The runs below changed one thing at a time, on 0.3 ms and
+1.2 ms cuts of tb and on the search of seed 7 at tt, extracted gm1 throughout.
+
+1. KLU in place of the default solver gave the same time points, iterations and figures (tb
+   at tt, idd identical to 7 digits; the search, offsets and ripple of seed 7 identical to 4
+   digits), with a third of the factoring time. Kept in every transient and offset deck.
+2. Device bypass halved the evaluation time but moved the figures: the chopped gain at ss_cold
+   read 39.94 dB against 39.73 dB, the ripple of seed 7 read 58 mV against 21 mV, and the
+   offset operating points stopped at 56 nV for every code. Rejected.
+3. A truncation tolerance of 20 in place of 7 took 40% fewer iterations, but gave the tb at
+   ss_cold a chopping ripple of 50 mV and a gain 0.06 dB low. Rejected.
+4. A 1 us step in the ripple transient read 33 mV against 21.35 mV at 100 ns and 21.37 mV at
+   50 ns. The 100 ns step stays.
+5. A gain fitted over a quarter of the 500 Hz period moved by 0.04 dB with the window at
+   ss_cold. Over half a period, with the tone and an offset only, it lies within 0.002 dB of the
+   whole-period figure at tt (39.8421 against 39.8437 dB) and at ss_cold (39.768 against 39.77
+   dB). A linear drift term over half a period read 0.04 dB low. tb now runs 1.2 ms in place of
+   2.5 ms, and the system bench measures the same half period.
+6. The search held the chopping clock low, but a pulse source breaks the time step at each edge
+   even between equal levels, which restarted the step from 0.5 ns every 10 us. A held clock
+   with no edge in the run took the search from 7156 to 5237 time points.
+7. The tight tolerance that the decision path needs (section 7.6) now holds only within 1 us of
+   each trim-clock edge, with the sign-off setting in between: 7121 points against 8228.
+8. Trim-clock corners every 2.5 ns in place of 0.5 ns saved 16% of the search points at tt, but
+   a 2.4 ns step is the one that misread comparisons at ss (section 7.6). Rejected.
+9. The ten offset decks of a seed became two, one at the trim condition and one at the corner,
+   each reading its codes one operating point after another, which gave the same offsets to
+   0.1 uV. At tt the two conditions coincide and the second deck is not run.
+10. The ripple transient runs only at ss_hot, the one corner with a ripple row.
+11. The system bench holds the chopping clock from TEST until DONE, where clkgen halts the
+    choppers and nothing samples it, stops the trim clock after the readout, and ends at 3.1
+    ms in place of 5.5 ms. At tt it took 19305 time points, against 22746 with both clocks
+    running over the same 3.1 ms.
