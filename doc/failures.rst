@@ -244,7 +244,7 @@ budgets of the benches stay pending.
 
 With gm1 extracted, the stab bench read a static gain of 39.874 dB at tt and ff_cold, 39.855 dB
 at ss_cold and 39.836 dB at ss_hot, against the 39.869 dB (98.5) of the budget. AC runs on the
-stab deck, changed one element at a time (build/diag), split the shortfall into these parts.
+stab deck, changed one element at a time (run gain-diag), split the shortfall into these parts.
 
 - Ratio. The capacitor network with an ideal amplifier of gain 1e5 in place of the core read
   0.62% (ss_hot) to 0.93% (ff_cold) low, and 0.05% low with the four pseudo-resistors replaced
@@ -264,8 +264,8 @@ stab deck, changed one element at a time (build/diag), split the shortfall into 
   operation the feedback plates carry the signal at fchop, where 70 pS is small against
   4 fchop Cfb (20 nS).
 
-Three attempts were made, each with stab at the four corners (runs build/sim/stab_CORNER_aN,
-the first cut as a0).
+Three attempts were made, each with stab at the four corners (runs gain-a1 to gain-a3, and the
+first cut again as gain-a0).
 
 1. The Miller capacitors CMA and CMB at MF = 14 (25.2 pF) instead of 22 (39.6 pF) raised the
    loop gain at 500 Hz by 1.57 and the crossover to 11.2 kHz at ff_cold. tt, ss_cold and
@@ -275,7 +275,7 @@ the first cut as a0).
 2. The gm2 input pair MPA and MPB2 at L = 4 instead of 1 (W = 60) cut its gds at tt from 0.82
    to 0.14 uS, and gm/Id fell from 18 to 16. The DC gain of gm2 rose from 34 to 83 at ss_hot,
    which read 39.868 dB, 0.001 dB short. Input noise at 50 kHz at ss_hot rose from 28.6 to
-   29.2 nV/rtHz (runs noise_a0, noise_a2).
+   29.2 nV/rtHz (runs gain-a0, gain-a2).
 3. With attempt 2 kept, the pseudo-resistors MRP1, MRP2, MRN1 and MRN2 at L = 0.5 instead of 1
    lowered the ratio error of the network to 0.42% (ss_hot) to 0.56% (ff_cold). At ss_hot the
    high-pass rose to 114 Hz, which takes back most of the gain there. L = 0.35 and 0.25 raise
@@ -297,9 +297,9 @@ Every phase margin of the stab bench stayed above 50 degrees in every attempt. T
 pm_cm1 at ss_cold, 57.5 degrees in the first cut and attempt 1 and 61.8 degrees in attempts 2
 and 3. pm_diff was 86.2 to 98.7 degrees. With attempt 3, tb read a chopped gain of 39.901,
 39.852, 39.826 and 39.914 dB at tt, ss_hot, ss_cold and ff_cold, 0.14% (ff_cold) to 0.88%
-(ss_cold) under the static gain, with 15.6 uA at tt (runs tb_CORNER_a3), and the noise bench read
-29.2 nV/rtHz at ss_hot (run noise_a3). The first cut read 39.769 dB in the same tb bench at
-ss_cold, 0.99% under its static gain (run tb_ss_cold_a0). Cm is unchanged, so the ripple
+(ss_cold) under the static gain, with 15.6 uA at tt (run gain-a3), and the noise bench read
+29.2 nV/rtHz at ss_hot (run gain-a3). The first cut read 39.769 dB in the same tb bench at
+ss_cold, 0.99% under its static gain (run gain-a0). Cm is unchanged, so the ripple
 estimate stays at 32.9 mV.
 
 Fix: gm2's input pair is L = 4 and the pseudo-resistors are L = 0.5. The margin at ss_hot is

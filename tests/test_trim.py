@@ -74,3 +74,19 @@ def test_complement_of_code():
     assert trim.complement(0b10100101) == 0b01011010
     with pytest.raises(trim.TrimError):
         trim.complement(256)
+
+
+def test_edge_windows_follow_the_trim_clock():
+    windows = trim.edge_windows(100e-6)
+    assert [start for start, _ in windows] == pytest.approx([25e-6, 50e-6, 75e-6])
+    assert all(end - start == pytest.approx(trim.EDGE_SETTLING) for start, end in windows)
+
+
+def test_tolerance_is_tight_only_inside_the_windows():
+    lines = trim.windowed_transient("2u", 60e-6, [(25e-6, 26e-6), (50e-6, 51e-6)])
+    assert lines[0] == trim.QUIET_ACCURACY
+    assert [line for line in lines if line.startswith("stop")] == [
+        "stop when time=2.5e-05", "stop when time=2.6e-05", "stop when time=5e-05", "stop when time=5.1e-05"]
+    settings = [line for line in lines[lines.index("tran 2u 6e-05"):] if line.startswith("set")]
+    assert settings == [trim.EDGE_ACCURACY, trim.QUIET_ACCURACY] * 2
+    assert lines.count("resume") == 4
