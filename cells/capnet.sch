@@ -24,6 +24,10 @@ C {sky130_fd_pr/pfet_01v8.sym} 350 -300 0 0 {name=MRP1 W=0.42 L=0.5 mult=1 nf=1 
 C {sky130_fd_pr/pfet_01v8.sym} 650 -300 0 1 {name=MRP2 W=0.42 L=0.5 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 350 300 2 1 {name=MRN1 W=0.42 L=0.5 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 650 300 2 0 {name=MRN2 W=0.42 L=0.5 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 750 -300 0 0 {name=MRP3 W=0.42 L=0.5 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1050 -300 0 1 {name=MRP4 W=0.42 L=0.5 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 750 300 2 1 {name=MRN3 W=0.42 L=0.5 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1050 300 2 0 {name=MRN4 W=0.42 L=0.5 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 180 -100 2 1 {name=MSP W=0.42 L=0.35 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 180 100 0 0 {name=MSN W=0.42 L=0.35 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 80 -20 3 1 {name=MSC W=0.42 L=0.35 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -115,10 +119,12 @@ N 200 100 300 100 {lab=VCM}
 C {lab_pin.sym} 300 100 0 1 {name=l14 lab=VCM}
 
 T {Feedback capacitors and pseudo-resistors} 330 -470 0 0 0.3 0.3 {}
-T {back to back, shared well at the midpoint} 330 -430 0 0 0.2 0.2 {}
-T {L 0.5, gate area adds to Cfb (0.7% at L 1)} 560 -400 0 0 0.2 0.2 {}
+T {two back-to-back pairs in series, each with its well at its midpoint} 330 -430 0 0 0.2 0.2 {}
+T {L 0.5, gate area adds to Cfb (0.7% at L 1). Two pairs in series halve that
+capacitance and double the resistance, whose high-pass with the low MIM Cfb
+cost 3% of gain at 500 Hz at 125 C with one pair} 560 -410 0 0 0.2 0.2 {}
 T {CFBP, CFBN one unit cell, bottom
-plate on the driven side} 700 -290 0 0 0.2 0.2 {}
+plate on the driven side} 1100 -330 0 0 0.2 0.2 {}
 N 200 -200 370 -200 {lab=VGP}
 N 370 -200 470 -200 {lab=VGP}
 N 530 -200 630 -200 {lab=FBP}
@@ -126,10 +132,28 @@ N 370 -270 370 -250 {lab=VGP}
 N 370 -250 370 -200 {lab=VGP}
 N 330 -300 330 -250 {lab=VGP}
 N 330 -250 370 -250 {lab=VGP}
-N 630 -270 630 -250 {lab=FBP}
-N 630 -250 630 -200 {lab=FBP}
-N 670 -300 670 -250 {lab=FBP}
-N 670 -250 630 -250 {lab=FBP}
+N 630 -270 630 -250 {lab=MIDP}
+N 670 -300 670 -250 {lab=MIDP}
+N 670 -250 630 -250 {lab=MIDP}
+N 670 -250 730 -250 {lab=MIDP}
+N 730 -300 730 -250 {lab=MIDP}
+N 730 -250 770 -250 {lab=MIDP}
+N 770 -270 770 -250 {lab=MIDP}
+N 1030 -270 1030 -250 {lab=FBP}
+N 1070 -300 1070 -250 {lab=FBP}
+N 1070 -250 1030 -250 {lab=FBP}
+N 1030 -250 1030 -200 {lab=FBP}
+N 770 -330 770 -350 {lab=XRP2}
+N 770 -350 870 -350 {lab=XRP2}
+N 870 -350 900 -350 {lab=XRP2}
+N 900 -350 930 -350 {lab=XRP2}
+N 930 -350 1030 -350 {lab=XRP2}
+N 1030 -350 1030 -330 {lab=XRP2}
+N 770 -300 870 -300 {lab=XRP2}
+N 870 -300 870 -350 {lab=XRP2}
+N 1030 -300 930 -300 {lab=XRP2}
+N 930 -300 930 -350 {lab=XRP2}
+C {lab_pin.sym} 900 -350 0 0 {name=l38 lab=XRP2}
 N 370 -330 370 -350 {lab=XRP}
 N 370 -350 470 -350 {lab=XRP}
 N 470 -350 500 -350 {lab=XRP}
@@ -149,10 +173,28 @@ N 370 270 370 250 {lab=VGN}
 N 370 250 370 200 {lab=VGN}
 N 330 300 330 250 {lab=VGN}
 N 330 250 370 250 {lab=VGN}
-N 630 270 630 250 {lab=FBN}
-N 630 250 630 200 {lab=FBN}
-N 670 300 670 250 {lab=FBN}
-N 670 250 630 250 {lab=FBN}
+N 630 270 630 250 {lab=MIDN}
+N 670 300 670 250 {lab=MIDN}
+N 670 250 630 250 {lab=MIDN}
+N 670 250 730 250 {lab=MIDN}
+N 730 300 730 250 {lab=MIDN}
+N 730 250 770 250 {lab=MIDN}
+N 770 270 770 250 {lab=MIDN}
+N 1030 270 1030 250 {lab=FBN}
+N 1070 300 1070 250 {lab=FBN}
+N 1070 250 1030 250 {lab=FBN}
+N 1030 250 1030 200 {lab=FBN}
+N 770 330 770 350 {lab=XRN2}
+N 770 350 870 350 {lab=XRN2}
+N 870 350 900 350 {lab=XRN2}
+N 900 350 930 350 {lab=XRN2}
+N 930 350 1030 350 {lab=XRN2}
+N 1030 350 1030 330 {lab=XRN2}
+N 770 300 870 300 {lab=XRN2}
+N 870 300 870 350 {lab=XRN2}
+N 1030 300 930 300 {lab=XRN2}
+N 930 300 930 350 {lab=XRN2}
+C {lab_pin.sym} 900 350 0 0 {name=l39 lab=XRN2}
 N 370 330 370 350 {lab=XRN}
 N 370 350 470 350 {lab=XRN}
 N 470 350 500 350 {lab=XRN}
@@ -166,7 +208,8 @@ N 530 300 530 350 {lab=XRN}
 C {lab_pin.sym} 500 350 0 0 {name=l16 lab=XRN}
 
 N 630 -200 780 -200 {lab=FBP}
-N 780 -200 1080 -200 {lab=FBP}
+N 780 -200 1030 -200 {lab=FBP}
+N 1030 -200 1080 -200 {lab=FBP}
 N 1080 -200 1200 -200 {lab=FBP}
 C {iopin.sym} 1200 -200 0 0 {name=p3 lab=FBP}
 N 780 -130 780 -200 {lab=FBP}
@@ -187,7 +230,8 @@ N 1080 0 1180 0 {lab=VCM}
 C {lab_pin.sym} 1180 0 0 1 {name=l21 lab=VCM}
 
 N 630 200 780 200 {lab=FBN}
-N 780 200 1080 200 {lab=FBN}
+N 780 200 1030 200 {lab=FBN}
+N 1030 200 1080 200 {lab=FBN}
 N 1080 200 1200 200 {lab=FBN}
 C {iopin.sym} 1200 200 0 0 {name=p4 lab=FBN}
 N 780 130 780 200 {lab=FBN}
