@@ -70,7 +70,10 @@ T {weak inversion, gm/Id 18} -400 -250 0 0 0.2 0.2 {}
 T {weak inversion, gm/Id 24} -400 225 0 0 0.2 0.2 {}
 T {lvt, keeps VBPC clear of VSS} -400 -140 0 0 0.2 0.2 {}
 N -200 -230 -200 -270 {lab=ptail}
-N -200 -170 -200 -130 {lab=pdrainA}
+N -200 -170 -200 -150 {lab=pdrainA}
+N -200 -150 -200 -130 {lab=pdrainA}
+N -200 -150 -140 -150 {lab=pdrainA}
+C {lab_pin.sym} -140 -150 0 1 {name=l71 lab=pdrainA}
 N -200 -70 -200 0 {lab=outA}
 N -200 0 -200 70 {lab=outA}
 N -200 130 -200 170 {lab=ndrainA}
@@ -92,7 +95,10 @@ N -420 200 -240 200 {lab=gateA}
 
 T {Inverter B} 260 -460 0 0 0.3 0.3 {}
 N 200 -230 200 -270 {lab=ptail}
-N 200 -170 200 -130 {lab=pdrainB}
+N 200 -170 200 -150 {lab=pdrainB}
+N 200 -150 200 -130 {lab=pdrainB}
+N 200 -150 140 -150 {lab=pdrainB}
+C {lab_pin.sym} 140 -150 0 0 {name=l72 lab=pdrainB}
 N 200 -70 200 0 {lab=outB}
 N 200 0 200 70 {lab=outB}
 N 200 130 200 170 {lab=ndrainB}
@@ -340,3 +346,29 @@ N -180 1220 -80 1220 {lab=VDD}
 C {lab_pin.sym} -80 1220 0 1 {name=l69 lab=VDD}
 N -180 1340 -80 1340 {lab=VSS}
 C {lab_pin.sym} -80 1340 0 1 {name=l70 lab=VSS}
+
+T {Input pair drains to VSS when disabled} 0 1230 0 0 0.3 0.3 {}
+T {An off lvt cascode leaks 75 nA at ff, 1.62 V, 125 C, and fourteen
+of them held O1P and O1N at the rail with one slice on. The tail
+current now leaves to VSS, and the cascode source sits at VSS.
+L 0.5 keeps the leakage in normal mode near 30 pA.} 0 1265 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 100 1400 0 0 {name=MNDA W=0.42 L=0.5 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 120 1370 120 1350 {lab=pdrainA}
+N 120 1350 200 1350 {lab=pdrainA}
+C {lab_pin.sym} 200 1350 0 1 {name=l73 lab=pdrainA}
+N 80 1400 60 1400 {lab=ENB}
+C {lab_pin.sym} 60 1400 0 0 {name=l74 lab=ENB}
+N 120 1430 120 1450 {lab=VSS}
+C {lab_pin.sym} 120 1450 0 0 {name=l75 lab=VSS}
+N 120 1400 220 1400 {lab=VSS}
+C {lab_pin.sym} 220 1400 0 1 {name=l76 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 400 1400 0 0 {name=MNDB W=0.42 L=0.5 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 420 1370 420 1350 {lab=pdrainB}
+N 420 1350 500 1350 {lab=pdrainB}
+C {lab_pin.sym} 500 1350 0 1 {name=l77 lab=pdrainB}
+N 380 1400 360 1400 {lab=ENB}
+C {lab_pin.sym} 360 1400 0 0 {name=l78 lab=ENB}
+N 420 1430 420 1450 {lab=VSS}
+C {lab_pin.sym} 420 1450 0 0 {name=l79 lab=VSS}
+N 420 1400 520 1400 {lab=VSS}
+C {lab_pin.sym} 520 1400 0 1 {name=l80 lab=VSS}

@@ -123,6 +123,8 @@ set row_n_devices {
     {mnoa1  nfet_01v8     0.42 0.15 1 outA    FLP    O1N}
     {mnob0  nfet_01v8     0.42 0.15 1 outB    FLPB   O1N}
     {mnob1  nfet_01v8     0.42 0.15 1 outB    FLP    O1P}
+    {mnda   nfet_01v8     0.42 0.5  1 pdrainA ENB    VSS}
+    {mndb   nfet_01v8     0.42 0.5  1 pdrainB ENB    VSS}
 }
 
 # ----------------------------------------------------------------------------
