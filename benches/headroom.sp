@@ -34,7 +34,7 @@ btemperature temperature 0 v=temper
 * copy below is sized as its device in the slice and is set to that device's
 * terminal voltages, one slice at a time, after the first operating point.
 * A size change in the slice must be made here too. The slice's inner nets
-* net1 to net6 are named by xschem, so a redrawn slice can renumber them.
+* The slice schematic names its tails and drains, so a redraw keeps these names.
 vcopy_ptail    copy_ptail    0 0
 vcopy_pdraina  copy_pdraina  0 0
 vcopy_pdrainb  copy_pdrainb  0 0
@@ -63,14 +63,14 @@ xcnt   copy_ntail   vcmfb1       0            0   sky130_fd_pr__nfet_01v8     L=
 op
 echo "temperature_c = $&v(temperature)"
 echo "temperature $&v(temperature)" > headroom.txt
-compose ptail    values $&v(xdut.xs0.net1) $&v(xdut.xs1.net1) $&v(xdut.xs2.net1) $&v(xdut.xs3.net1) $&v(xdut.xs4.net1) $&v(xdut.xs5.net1) $&v(xdut.xs6.net1) $&v(xdut.xs7.net1)
-compose pdraina  values $&v(xdut.xs0.net3) $&v(xdut.xs1.net3) $&v(xdut.xs2.net3) $&v(xdut.xs3.net3) $&v(xdut.xs4.net3) $&v(xdut.xs5.net3) $&v(xdut.xs6.net3) $&v(xdut.xs7.net3)
-compose pdrainb  values $&v(xdut.xs0.net5) $&v(xdut.xs1.net5) $&v(xdut.xs2.net5) $&v(xdut.xs3.net5) $&v(xdut.xs4.net5) $&v(xdut.xs5.net5) $&v(xdut.xs6.net5) $&v(xdut.xs7.net5)
+compose ptail    values $&v(xdut.xs0.ptail) $&v(xdut.xs1.ptail) $&v(xdut.xs2.ptail) $&v(xdut.xs3.ptail) $&v(xdut.xs4.ptail) $&v(xdut.xs5.ptail) $&v(xdut.xs6.ptail) $&v(xdut.xs7.ptail)
+compose pdraina  values $&v(xdut.xs0.pdraina) $&v(xdut.xs1.pdraina) $&v(xdut.xs2.pdraina) $&v(xdut.xs3.pdraina) $&v(xdut.xs4.pdraina) $&v(xdut.xs5.pdraina) $&v(xdut.xs6.pdraina) $&v(xdut.xs7.pdraina)
+compose pdrainb  values $&v(xdut.xs0.pdrainb) $&v(xdut.xs1.pdrainb) $&v(xdut.xs2.pdrainb) $&v(xdut.xs3.pdrainb) $&v(xdut.xs4.pdrainb) $&v(xdut.xs5.pdrainb) $&v(xdut.xs6.pdrainb) $&v(xdut.xs7.pdrainb)
 compose outa     values $&v(xdut.xs0.outa) $&v(xdut.xs1.outa) $&v(xdut.xs2.outa) $&v(xdut.xs3.outa) $&v(xdut.xs4.outa) $&v(xdut.xs5.outa) $&v(xdut.xs6.outa) $&v(xdut.xs7.outa)
 compose outb     values $&v(xdut.xs0.outb) $&v(xdut.xs1.outb) $&v(xdut.xs2.outb) $&v(xdut.xs3.outb) $&v(xdut.xs4.outb) $&v(xdut.xs5.outb) $&v(xdut.xs6.outb) $&v(xdut.xs7.outb)
-compose ndraina  values $&v(xdut.xs0.net4) $&v(xdut.xs1.net4) $&v(xdut.xs2.net4) $&v(xdut.xs3.net4) $&v(xdut.xs4.net4) $&v(xdut.xs5.net4) $&v(xdut.xs6.net4) $&v(xdut.xs7.net4)
-compose ndrainb  values $&v(xdut.xs0.net6) $&v(xdut.xs1.net6) $&v(xdut.xs2.net6) $&v(xdut.xs3.net6) $&v(xdut.xs4.net6) $&v(xdut.xs5.net6) $&v(xdut.xs6.net6) $&v(xdut.xs7.net6)
-compose ntail    values $&v(xdut.xs0.net2) $&v(xdut.xs1.net2) $&v(xdut.xs2.net2) $&v(xdut.xs3.net2) $&v(xdut.xs4.net2) $&v(xdut.xs5.net2) $&v(xdut.xs6.net2) $&v(xdut.xs7.net2)
+compose ndraina  values $&v(xdut.xs0.ndraina) $&v(xdut.xs1.ndraina) $&v(xdut.xs2.ndraina) $&v(xdut.xs3.ndraina) $&v(xdut.xs4.ndraina) $&v(xdut.xs5.ndraina) $&v(xdut.xs6.ndraina) $&v(xdut.xs7.ndraina)
+compose ndrainb  values $&v(xdut.xs0.ndrainb) $&v(xdut.xs1.ndrainb) $&v(xdut.xs2.ndrainb) $&v(xdut.xs3.ndrainb) $&v(xdut.xs4.ndrainb) $&v(xdut.xs5.ndrainb) $&v(xdut.xs6.ndrainb) $&v(xdut.xs7.ndrainb)
+compose ntail    values $&v(xdut.xs0.ntail) $&v(xdut.xs1.ntail) $&v(xdut.xs2.ntail) $&v(xdut.xs3.ntail) $&v(xdut.xs4.ntail) $&v(xdut.xs5.ntail) $&v(xdut.xs6.ntail) $&v(xdut.xs7.ntail)
 compose gatea    values $&v(xdut.xs0.gatea) $&v(xdut.xs1.gatea) $&v(xdut.xs2.gatea) $&v(xdut.xs3.gatea) $&v(xdut.xs4.gatea) $&v(xdut.xs5.gatea) $&v(xdut.xs6.gatea) $&v(xdut.xs7.gatea)
 compose gateb    values $&v(xdut.xs0.gateb) $&v(xdut.xs1.gateb) $&v(xdut.xs2.gateb) $&v(xdut.xs3.gateb) $&v(xdut.xs4.gateb) $&v(xdut.xs5.gateb) $&v(xdut.xs6.gateb) $&v(xdut.xs7.gateb)
 compose pcasc    values $&v(xdut.xs0.pcasc) $&v(xdut.xs1.pcasc) $&v(xdut.xs2.pcasc) $&v(xdut.xs3.pcasc) $&v(xdut.xs4.pcasc) $&v(xdut.xs5.pcasc) $&v(xdut.xs6.pcasc) $&v(xdut.xs7.pcasc)

@@ -54,6 +54,7 @@ N -520 -330 -40 -330 {lab=VBP}
 N 0 -300 0 -270 {lab=ptail}
 N -200 -270 0 -270 {lab=ptail}
 N 0 -270 200 -270 {lab=ptail}
+C {lab_pin.sym} 200 -270 0 1 {name=l81 lab=ptail}
 T {1 uA, eight units, short for a fast CM loop} 40 375 0 0 0.2 0.2 {}
 N 0 360 0 400 {lab=VSS}
 C {lab_pin.sym} 0 400 0 0 {name=l3 lab=VSS}
@@ -64,6 +65,7 @@ N -520 330 -40 330 {lab=VCMFB1}
 N 0 300 0 270 {lab=ntail}
 N -200 270 0 270 {lab=ntail}
 N 0 270 200 270 {lab=ntail}
+C {lab_pin.sym} 200 270 0 1 {name=l82 lab=ntail}
 
 T {Inverter A} -380 -460 0 0 0.3 0.3 {}
 T {weak inversion, gm/Id 18} -400 -250 0 0 0.2 0.2 {}
@@ -76,7 +78,10 @@ N -200 -150 -140 -150 {lab=pdrainA}
 C {lab_pin.sym} -140 -150 0 1 {name=l71 lab=pdrainA}
 N -200 -70 -200 0 {lab=outA}
 N -200 0 -200 70 {lab=outA}
-N -200 130 -200 170 {lab=ndrainA}
+N -200 130 -200 150 {lab=ndrainA}
+N -200 150 -200 170 {lab=ndrainA}
+N -200 150 -140 150 {lab=ndrainA}
+C {lab_pin.sym} -140 150 0 1 {name=l83 lab=ndrainA}
 N -200 230 -200 270 {lab=ntail}
 N -200 0 -120 0 {lab=outA}
 C {lab_pin.sym} -120 0 0 1 {name=l5 lab=outA}
@@ -101,7 +106,10 @@ N 200 -150 140 -150 {lab=pdrainB}
 C {lab_pin.sym} 140 -150 0 0 {name=l72 lab=pdrainB}
 N 200 -70 200 0 {lab=outB}
 N 200 0 200 70 {lab=outB}
-N 200 130 200 170 {lab=ndrainB}
+N 200 130 200 150 {lab=ndrainB}
+N 200 150 200 170 {lab=ndrainB}
+N 200 150 140 150 {lab=ndrainB}
+C {lab_pin.sym} 140 150 0 0 {name=l84 lab=ndrainB}
 N 200 230 200 270 {lab=ntail}
 N 200 0 120 0 {lab=outB}
 C {lab_pin.sym} 120 0 0 0 {name=l10 lab=outB}
