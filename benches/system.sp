@@ -35,7 +35,7 @@ vflp    flp      0        0
 vclk    clk_src  clk_run  pulse(0 {vdd} 20u 5n 5n 9.995u 20u 14)
 vclk2   clk_run  0        pulse(0 {vdd} 1.78m 5n 5n 9.995u 20u)
 rclk    clk_src  chop_clk 500
-xtclk   tclk_src trim_clock_burst high={vdd}
+xtclk   tclk_src trim_clock high={vdd}
 rtclk   tclk_src tclk     500
 
 * ----------------------------------------------------------------------------

@@ -25,7 +25,9 @@ def ramp(start, rising):
     return [f"{(start + EDGE) * 1e9:.0f}n {{high*{1.0 if rising else 0.0:.2f}}}"]
 
 
-BURST  = 45
+# Cycles of the clock: the search takes 30, and the system bench with its
+# read-out 45.
+CYCLES = 45
 
 
 def cycle(start, resolved):
@@ -35,21 +37,19 @@ def cycle(start, resolved):
             f"{(start + PERIOD) * 1e9:.0f}n 0"]
 
 
-def subcircuit(name, points, repeat):
+def subcircuit(name, points):
     lines = [f".subckt {name} out params: high=1.8", "vclock out 0 pwl("]
     for index in range(0, len(points), 6):
         lines.append("+ " + "  ".join(points[index:index + 6]))
-    lines.append(f"+ ) r={FIRST * 1e9:.0f}n" if repeat else "+ )")
+    lines.append("+ )")
     lines.append(f".ends {name}")
     return lines
 
 
 def source():
-    start = ["0 0", f"{FIRST * 1e9:.0f}n 0"]
-    repeated = [*start, *cycle(FIRST, True), *cycle(FIRST + PERIOD, False)]
-    burst = [*start]
-    for index in range(BURST):
-        burst += cycle(FIRST + index * PERIOD, index % 2 == 0)
+    points = ["0 0", f"{FIRST * 1e9:.0f}n 0"]
+    for index in range(CYCLES):
+        points += cycle(FIRST + index * PERIOD, index % 2 == 0)
     lines = ["* " + "=" * 76,
              "* trim_clock.spice  trim clock with resolved edges, written by trim_clock.py",
              "* " + "=" * 76,
@@ -58,12 +58,10 @@ def source():
              "* falling edge after it, which come every other cycle from the first edge. A",
              "* corner every 0.5 ns there keeps the simulator from taking a whole",
              "* regeneration in one time step, which read a comparison of -0.46 V as",
-             "* positive at ss.",
-             *subcircuit("trim_clock", repeated, True),
-             "",
-             f"* The same clock for {BURST} cycles, then held low, for a bench that stops",
-             "* clocking once the code has been read out.",
-             *subcircuit("trim_clock_burst", burst, False)]
+             "* positive at ss. ngspice sets no breakpoints in the repeats of a PWL with",
+             "* r=, so every cycle is written out. After the last cycle the clock is held",
+             "* low, for the bench that stops clocking once the code has been read out.",
+             *subcircuit("trim_clock", points)]
     return "\n".join(lines) + "\n"
 
 

@@ -27,20 +27,26 @@ def test_committed_file_is_current():
 
 
 def test_corners_rise_in_time():
-    for name in ("trim_clock", "trim_clock_burst"):
-        times = corners(name)
-        assert all(later > earlier for earlier, later in zip(times, times[1:]))
+    times = corners("trim_clock")
+    assert all(later > earlier for earlier, later in zip(times, times[1:]))
 
 
 def test_fine_edges_every_other_cycle():
     times = corners("trim_clock")
     assert len(near(times, 25e-6)) == len(near(times, 50e-6)) == 16
     assert len(near(times, 75e-6)) == len(near(times, 100e-6)) == 1
-    assert times[-1] == 125e-6
 
 
-def test_burst_repeats_the_clock_and_stops():
-    times = corners("trim_clock_burst")
-    assert len(near(times, 1025e-6)) == len(near(times, 1050e-6)) == 16
-    assert len(near(times, 1075e-6)) == len(near(times, 1100e-6)) == 1
-    assert times[-1] == 25e-6 + trim_clock.BURST * 50e-6
+def test_every_cycle_written_out():
+    # ngspice sets no breakpoints in the repeats of a PWL with r=, so the
+    # comparisons late in the search need their own corners.
+    text = trim_clock.source()
+    assert ") r=" not in text
+    times = corners("trim_clock")
+    assert len(near(times, 1425e-6)) == len(near(times, 1450e-6)) == 16
+    assert len(near(times, 1475e-6)) == len(near(times, 1500e-6)) == 1
+
+
+def test_clock_stops_after_its_cycles():
+    times = corners("trim_clock")
+    assert times[-1] == 25e-6 + trim_clock.CYCLES * 50e-6
