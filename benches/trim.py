@@ -26,12 +26,6 @@ RIPPLE_STOP     = 0.2e-3
 RIPPLE_START    = 0.1e-3
 OUTPUT_LIMIT    = 0.3
 OFFSET_GMIN     = 1e-15
-# Newton iterations of each offset operating point before ngspice steps gmin.
-# The four pseudo-resistor pairs in series on each virtual ground leave seven
-# nodes held only by junctions, and at ff with 100 iterations one operating
-# point of seed 3 fell back to a transient and read -0.69 mV, where 1000
-# iterations converge directly to -0.11 mV, beside -0.12 mV in the other phase.
-OFFSET_ITERATIONS = 1000
 NOISE_GAIN      = 101.0
 CORE            = "xdut.xcore.xcore"
 CODE_NETS       = [f"xdut.flps{bit}" for bit in range(8)]
@@ -217,7 +211,7 @@ def static_offsets(run, codes, vdd, label, extra=()):
     Every code is read in both static chopper phases, one operating point after
     another in one deck, by altering the flip pins and the chopping clock.
     """
-    control = [f"option gmin={OFFSET_GMIN} itl1={OFFSET_ITERATIONS}"]
+    control = [f"option gmin={OFFSET_GMIN}"]
     for index, code in enumerate(codes):
         control += [f"alter v{pin} dc = {level * vdd:.6g}" for pin, level in bits(code).items()]
         for phase, level in (("phase1", 1), ("phase2", 0)):

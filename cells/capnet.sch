@@ -28,14 +28,6 @@ C {sky130_fd_pr/pfet_01v8.sym} 750 -300 0 0 {name=MRP3 W=0.42 L=0.5 mult=1 nf=1 
 C {sky130_fd_pr/pfet_01v8.sym} 1050 -300 0 1 {name=MRP4 W=0.42 L=0.5 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 750 300 2 1 {name=MRN3 W=0.42 L=0.5 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 1050 300 2 0 {name=MRN4 W=0.42 L=0.5 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 1150 -300 0 0 {name=MRP5 W=0.42 L=0.5 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 1450 -300 0 1 {name=MRP6 W=0.42 L=0.5 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 1550 -300 0 0 {name=MRP7 W=0.42 L=0.5 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 1850 -300 0 1 {name=MRP8 W=0.42 L=0.5 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 1150 300 2 1 {name=MRN5 W=0.42 L=0.5 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 1450 300 2 0 {name=MRN6 W=0.42 L=0.5 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 1550 300 2 1 {name=MRN7 W=0.42 L=0.5 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 1850 300 2 0 {name=MRN8 W=0.42 L=0.5 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 180 -100 2 1 {name=MSP W=0.42 L=0.35 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 180 100 0 0 {name=MSN W=0.42 L=0.35 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 80 -20 3 1 {name=MSC W=0.42 L=0.35 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -127,13 +119,12 @@ N 200 100 300 100 {lab=VCM}
 C {lab_pin.sym} 300 100 0 1 {name=l14 lab=VCM}
 
 T {Feedback capacitors and pseudo-resistors} 330 -470 0 0 0.3 0.3 {}
-T {four back-to-back pairs in series, each with its well at its midpoint} 330 -430 0 0 0.2 0.2 {}
-T {L 0.5, gate area adds to Cfb (0.7% at L 1). The zero-bias junctions conduct
-at 125 C, and their high-pass with the low MIM Cfb cost 3% of gain at 500 Hz
-with one pair. Four pairs in series quarter both; more wells leak more
-to the substrate, so six and eight pairs gave less gain at ff, 125 C} 560 -410 0 0 0.2 0.2 {}
+T {two back-to-back pairs in series, each with its well at its midpoint} 330 -430 0 0 0.2 0.2 {}
+T {L 0.5, gate area adds to Cfb (0.7% at L 1). Two pairs in series halve that
+capacitance and double the resistance, whose high-pass with the low MIM Cfb
+cost 3% of gain at 500 Hz at 125 C with one pair} 560 -410 0 0 0.2 0.2 {}
 T {CFBP, CFBN one unit cell, bottom
-plate on the driven side} 540 -185 0 0 0.2 0.2 {}
+plate on the driven side} 1100 -330 0 0 0.2 0.2 {}
 N 200 -200 370 -200 {lab=VGP}
 N 370 -200 470 -200 {lab=VGP}
 N 530 -200 630 -200 {lab=FBP}
@@ -148,9 +139,10 @@ N 670 -250 730 -250 {lab=MIDP}
 N 730 -300 730 -250 {lab=MIDP}
 N 730 -250 770 -250 {lab=MIDP}
 N 770 -270 770 -250 {lab=MIDP}
-N 1030 -270 1030 -250 {lab=MID2P}
-N 1070 -300 1070 -250 {lab=MID2P}
-N 1070 -250 1030 -250 {lab=MID2P}
+N 1030 -270 1030 -250 {lab=FBP}
+N 1070 -300 1070 -250 {lab=FBP}
+N 1070 -250 1030 -250 {lab=FBP}
+N 1030 -250 1030 -200 {lab=FBP}
 N 770 -330 770 -350 {lab=XRP2}
 N 770 -350 870 -350 {lab=XRP2}
 N 870 -350 900 -350 {lab=XRP2}
@@ -188,9 +180,10 @@ N 670 250 730 250 {lab=MIDN}
 N 730 300 730 250 {lab=MIDN}
 N 730 250 770 250 {lab=MIDN}
 N 770 270 770 250 {lab=MIDN}
-N 1030 270 1030 250 {lab=MID2N}
-N 1070 300 1070 250 {lab=MID2N}
-N 1070 250 1030 250 {lab=MID2N}
+N 1030 270 1030 250 {lab=FBN}
+N 1070 300 1070 250 {lab=FBN}
+N 1070 250 1030 250 {lab=FBN}
+N 1030 250 1030 200 {lab=FBN}
 N 770 330 770 350 {lab=XRN2}
 N 770 350 870 350 {lab=XRN2}
 N 870 350 900 350 {lab=XRN2}
@@ -215,47 +208,10 @@ N 530 300 530 350 {lab=XRN}
 C {lab_pin.sym} 500 350 0 0 {name=l16 lab=XRN}
 
 N 630 -200 780 -200 {lab=FBP}
-N 780 -200 1080 -200 {lab=FBP}
-N 1080 -200 1830 -200 {lab=FBP}
-N 1830 -200 1950 -200 {lab=FBP}
-C {iopin.sym} 1950 -200 0 0 {name=p3 lab=FBP}
-N 1070 -250 1130 -250 {lab=MID2P}
-N 1130 -300 1130 -250 {lab=MID2P}
-N 1130 -250 1170 -250 {lab=MID2P}
-N 1170 -270 1170 -250 {lab=MID2P}
-N 1170 -330 1170 -350 {lab=XRP3}
-N 1170 -350 1270 -350 {lab=XRP3}
-N 1270 -350 1300 -350 {lab=XRP3}
-N 1300 -350 1330 -350 {lab=XRP3}
-N 1330 -350 1430 -350 {lab=XRP3}
-N 1430 -350 1430 -330 {lab=XRP3}
-N 1170 -300 1270 -300 {lab=XRP3}
-N 1270 -300 1270 -350 {lab=XRP3}
-N 1430 -300 1330 -300 {lab=XRP3}
-N 1330 -300 1330 -350 {lab=XRP3}
-C {lab_pin.sym} 1300 -350 0 0 {name=l40 lab=XRP3}
-N 1570 -330 1570 -350 {lab=XRP4}
-N 1570 -350 1670 -350 {lab=XRP4}
-N 1670 -350 1700 -350 {lab=XRP4}
-N 1700 -350 1730 -350 {lab=XRP4}
-N 1730 -350 1830 -350 {lab=XRP4}
-N 1830 -350 1830 -330 {lab=XRP4}
-N 1570 -300 1670 -300 {lab=XRP4}
-N 1670 -300 1670 -350 {lab=XRP4}
-N 1830 -300 1730 -300 {lab=XRP4}
-N 1730 -300 1730 -350 {lab=XRP4}
-C {lab_pin.sym} 1700 -350 0 0 {name=l41 lab=XRP4}
-N 1430 -270 1430 -250 {lab=MID3P}
-N 1470 -300 1470 -250 {lab=MID3P}
-N 1470 -250 1430 -250 {lab=MID3P}
-N 1470 -250 1530 -250 {lab=MID3P}
-N 1530 -300 1530 -250 {lab=MID3P}
-N 1530 -250 1570 -250 {lab=MID3P}
-N 1570 -270 1570 -250 {lab=MID3P}
-N 1830 -270 1830 -250 {lab=FBP}
-N 1870 -300 1870 -250 {lab=FBP}
-N 1870 -250 1830 -250 {lab=FBP}
-N 1830 -250 1830 -200 {lab=FBP}
+N 780 -200 1030 -200 {lab=FBP}
+N 1030 -200 1080 -200 {lab=FBP}
+N 1080 -200 1200 -200 {lab=FBP}
+C {iopin.sym} 1200 -200 0 0 {name=p3 lab=FBP}
 N 780 -130 780 -200 {lab=FBP}
 N 1080 -130 1080 -200 {lab=FBP}
 N 780 -70 780 0 {lab=VCM}
@@ -274,47 +230,10 @@ N 1080 0 1180 0 {lab=VCM}
 C {lab_pin.sym} 1180 0 0 1 {name=l21 lab=VCM}
 
 N 630 200 780 200 {lab=FBN}
-N 780 200 1080 200 {lab=FBN}
-N 1080 200 1830 200 {lab=FBN}
-N 1830 200 1950 200 {lab=FBN}
-C {iopin.sym} 1950 200 0 0 {name=p4 lab=FBN}
-N 1070 250 1130 250 {lab=MID2N}
-N 1130 300 1130 250 {lab=MID2N}
-N 1130 250 1170 250 {lab=MID2N}
-N 1170 270 1170 250 {lab=MID2N}
-N 1170 330 1170 350 {lab=XRN3}
-N 1170 350 1270 350 {lab=XRN3}
-N 1270 350 1300 350 {lab=XRN3}
-N 1300 350 1330 350 {lab=XRN3}
-N 1330 350 1430 350 {lab=XRN3}
-N 1430 350 1430 330 {lab=XRN3}
-N 1170 300 1270 300 {lab=XRN3}
-N 1270 300 1270 350 {lab=XRN3}
-N 1430 300 1330 300 {lab=XRN3}
-N 1330 300 1330 350 {lab=XRN3}
-C {lab_pin.sym} 1300 350 0 0 {name=l42 lab=XRN3}
-N 1570 330 1570 350 {lab=XRN4}
-N 1570 350 1670 350 {lab=XRN4}
-N 1670 350 1700 350 {lab=XRN4}
-N 1700 350 1730 350 {lab=XRN4}
-N 1730 350 1830 350 {lab=XRN4}
-N 1830 350 1830 330 {lab=XRN4}
-N 1570 300 1670 300 {lab=XRN4}
-N 1670 300 1670 350 {lab=XRN4}
-N 1830 300 1730 300 {lab=XRN4}
-N 1730 300 1730 350 {lab=XRN4}
-C {lab_pin.sym} 1700 350 0 0 {name=l43 lab=XRN4}
-N 1430 270 1430 250 {lab=MID3N}
-N 1470 300 1470 250 {lab=MID3N}
-N 1470 250 1430 250 {lab=MID3N}
-N 1470 250 1530 250 {lab=MID3N}
-N 1530 300 1530 250 {lab=MID3N}
-N 1530 250 1570 250 {lab=MID3N}
-N 1570 270 1570 250 {lab=MID3N}
-N 1830 270 1830 250 {lab=FBN}
-N 1870 300 1870 250 {lab=FBN}
-N 1870 250 1830 250 {lab=FBN}
-N 1830 250 1830 200 {lab=FBN}
+N 780 200 1030 200 {lab=FBN}
+N 1030 200 1080 200 {lab=FBN}
+N 1080 200 1200 200 {lab=FBN}
+C {iopin.sym} 1200 200 0 0 {name=p4 lab=FBN}
 N 780 130 780 200 {lab=FBN}
 N 1080 130 1080 200 {lab=FBN}
 N 780 70 780 0 {lab=VCM}
