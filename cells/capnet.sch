@@ -122,7 +122,9 @@ T {Feedback capacitors and pseudo-resistors} 330 -470 0 0 0.3 0.3 {}
 T {two back-to-back pairs in series, each with its well at its midpoint} 330 -430 0 0 0.2 0.2 {}
 T {L 0.5, gate area adds to Cfb (0.7% at L 1). Two pairs in series halve that
 capacitance and double the resistance, whose high-pass with the low MIM Cfb
-cost 3% of gain at 500 Hz at 125 C with one pair} 560 -410 0 0 0.2 0.2 {}
+cost 3% of gain at 500 Hz at 125 C with one pair. Four pairs gained 0.3% at
+ff, 125 C, but raised the static gain from vg to the outputs from about 165
+to 460 at -40 C, which put the static outputs beyond 0.3 V} 560 -410 0 0 0.2 0.2 {}
 T {CFBP, CFBN one unit cell, bottom
 plate on the driven side} 1100 -330 0 0 0.2 0.2 {}
 N 200 -200 370 -200 {lab=VGP}
