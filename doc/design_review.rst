@@ -160,7 +160,9 @@ figure that shows it. The runs are listed in the README, section 4.
        The clock is the high half-period after the edge that closes an integration. EQ's rise
        and each new slice pattern reach the core on the falling edge, so the compared outputs
        stay put while the comparator holds. The NAND2, the kit flip-flop and the 100 ns bridge
-       delay are gone. doc/failures.rst, sections 7.4 to 7.6, keeps the attempts.
+       delay are gone, and the trim clock is written out cycle by cycle, so that every
+       comparison has its resolved edge. doc/failures.rst, sections 7.4 to 7.6 and 7.12, keeps
+       the attempts.
      - rows trim_wrong_decisions and trim_late_decisions at every corner and seed, and the
        system bench. Runs trim-tt-seed3, trim-tt-seed7 and search-ss-seed6 gave 0 wrong and 0
        late decisions (schematic).
@@ -171,10 +173,14 @@ figure that shows it. The runs are listed in the README, section 4.
      - The excess was trapezoidal ringing on the 10 pF input plates, and a further 2.3% loss came
        from the 3.5 pF first-stage capacitors that the output chopper swapped every half-period.
        The capacitors moved to the gm2 inputs, and tb and system integrate with Gear. The stab
-       bench prints the static closed-loop gain. doc/failures.rst, section 7.1.
-     - gain_db of tb against gain_static_db of stab at every corner (README section 2). The
-       static gain misses its own budget of 1.5% under Cin/Cfb at the slow corners, which stays
-       in signoff/pending.
+       bench prints the static closed-loop gain. gm2's input pair is L = 4, and the
+       pseudo-resistors are two back-to-back pairs of L = 0.5 in series. doc/failures.rst,
+       sections 7.1, 7.8 and 7.10.
+     - gain_db of tb against gain_static_db of stab at every corner (README section 2) and at
+       the crossings X1 and X2 (runs x1-stab-2pr, g-x2-stab, g-x1-tb, g-x2-tb). The chopped gain
+       lies within 1% of the static gain everywhere. The static gain lies within 1.5% of
+       Cin/Cfb at every corner and at X2, and 1.82% under at X1, which stays in
+       signoff/pending after the attempts of section 7.10.
    * - F3
      - The leaf schematics were netlists in a grid, written by scripts.
      - major
@@ -218,9 +224,10 @@ figure that shows it. The runs are listed in the README, section 4.
        and the trim did not hold there (offset ratio 1.75).
      - blocker
      - The PMOS cascodes and their bias replica are lvt, and the replica is sized on the
-       extracted gm1. doc/failures.rst, section 7.3, keeps the attempts.
+       extracted gm1. A disabled slice pulls its input-pair drains to VSS, so its off cascodes
+       no longer leak into the first-stage outputs in trim mode. doc/failures.rst, sections
+       7.3 and 7.11, keeps the attempts.
      - rows headroom (four corners) and headroom_fast_hot (the crossing), which print the least
-       vds over the larger of vdsat and 4 kT/q of every slice device. In run headroom-extracted
-       the crossing gives 15.0 mV against a row of 15 mV, and the corners at least 41 mV. The
-       offset ratio at the crossing was not rerun.
-
+       vds over the larger of vdsat and 4 kT/q of every slice device: 15.04 mV at the crossing
+       against a row of 15 mV (run f-headroom). The offset ratio at the crossing, from the trim
+       bench's 16 seeds, is in the README, section 2 (run g-x1-trim).

@@ -302,10 +302,10 @@ and 3. pm_diff was 86.2 to 98.7 degrees. With attempt 3, tb read a chopped gain 
 ss_cold, 0.99% under its static gain (run gain-a0). Cm is unchanged, so the ripple
 estimate stays at 32.9 mV.
 
-Fix: gm2's input pair is L = 4 and the pseudo-resistors are L = 0.5. The margin at ss_hot is
-0.004 dB. The trim and system benches were not rerun. In trim mode gm2 drives the latch, and its
-input pair now adds about 0.5 pF to each gm2 input beside the 3.5 pF of CIP and CIN. The gain at
-the crossings has not been run.
+Fix: gm2's input pair is L = 4 and the pseudo-resistors are L = 0.5. The margin at ss_hot was
+0.004 dB. In trim mode gm2 drives the latch, and its input pair now adds about 0.5 pF to each
+gm2 input beside the 3.5 pF of CIP and CIN. The crossings then missed the budget, which section
+7.10 takes up with two pseudo-resistor pairs in series.
 
 7.9 The benches stay over their CI time with the drawn first stage
 ------------------------------------------------------------------
@@ -347,3 +347,88 @@ capacitors) and the kit cells. The runs below changed one thing at a time, on 0.
     choppers and nothing samples it, stops the trim clock after the readout, and ends at 3.1
     ms in place of 5.5 ms. At tt it took 19305 time points, against 22746 with both clocks
     running over the same 3.1 ms.
+
+7.10 The static gain missed its budget at the crossings
+-------------------------------------------------------
+
+At the crossing ss, 1.62 V, 125 C with high resistors and low MIM capacitance (X2), stab on
+commit f8b4cbe read a static gain of 39.735 dB, 3.0% under Cin/Cfb against the budget of 1.5%
+(39.869 dB), with a phase lead of 11.5 degrees at 500 Hz against 6.35 degrees at ss_hot (run
+x2-stab-f8b4cbe). The pseudo-resistors' zero-bias junctions conduct at 125 C, and their
+high-pass across Cfb rises as the MIM Cfb falls. On the same deck, two back-to-back pairs in
+series read 39.921 dB and the pseudo-resistors replaced by 1e12 ohm read 39.919 dB (run
+x2-diag). Two pairs in series (commit a882605) met the budget at X2 (39.921 dB, run
+x2-stab-2pr).
+
+At ff, 1.62 V, 125 C with low MIM capacitance (X1), two pairs read 39.841 dB, 1.82% under
+(run x1-stab-2pr), and 39.934 dB at 27 C and 39.912 dB at 85 C on the same deck. Dividing the
+measured gain by T/(1 + T), with T the differential loop gain of the same run, gives the gain of
+an ideal amplifier in the same network: 97.3 + 15.5j, a high-pass at 80 Hz that costs 1.2%. T at
+500 Hz was 10.1 at -90.8 degrees. The reset switches of the input and feedback plates, removed
+from the deck one set at a time, changed nothing (39.841 dB both), and the pseudo-resistors
+replaced by 1e12 ohm read 39.838 dB, but that run lets the virtual grounds drift, which moves T
+to -82 degrees, so it does not isolate the network. The attempts at X1, each a change of the
+netlist on the stab deck of run x1-stab-2pr, follow (run x1-gain-diag).
+
+1. Two pairs at L = 1 in place of 0.5 read 39.837 dB. The conduction is in the junctions, not
+   the channel, so length does not help.
+2. Three pairs in series read 39.863 dB, four pairs 39.865 dB, six 39.861 dB and eight 39.857 dB.
+   With four pairs the ideal-amplifier gain is 99.26 + 7.92j (a 40 Hz high-pass), but each well
+   adds its junction to the substrate, and T at 500 Hz leads: -86.3 degrees with four pairs,
+   -84.9 with six and -84.1 with eight. With four pairs the stab decks of the four corners and
+   X2 read 39.928 to 39.958 dB (run pr4-diag).
+3. With four pairs, the Miller capacitors at MF = 18 (32.4 pF) and 16 (28.8 pF) in place of 22
+   read 39.870 and 39.872 dB, as T's phase lead grew with its magnitude. Not kept: the ripple
+   grows with 1/Cm, and the gain moved by 0.005 dB.
+
+Four pairs were drawn (commit d06c3e6), and make mc then failed offset readings of 9 of the 15
+tt seeds it finished (run mc-cb3a2ec, stopped there). At -40 C the static outputs rested beyond
++-0.3 V, where the trim bench voids a reading, because the static gain from vg to the outputs
+rose from about 165 to 460 (seeds 11 and 15 at 1.62 V, against run mc-75e63a0 with two pairs),
+and at 27 C several operating points fell back to a transient. The same run with two pairs had
+no failed reading at tt, ss and ff (run mc-75e63a0, 44 seeds). Four pairs were taken back.
+
+Fix: two back-to-back pairs in series on each side. X1 stays 1.82% under Cin/Cfb (39.841 dB,
+run x1-stab-2pr), and stands in signoff/pending with its attempts. The limit there is the
+conductance of the junctions at 125 C, in the pseudo-resistors and on the virtual grounds,
+against the 100 fF of the low-MIM Cfb.
+
+7.11 One slice lost its common-mode loop at ff, 1.62 V, 125 C
+-------------------------------------------------------------
+
+At X1 the stab bench could not measure pm_cm1_trim1: the loop gain of cmfb1 with one slice and Cm
+out was 9.35e-7 at 1 Hz (run x1-stab-2pr). Operating points of that state on the same deck
+showed O1P and O1N at 1.548 V against a supply of 1.62 V, and the cmfb1 output at 0.496 V, its
+limit, against 0.457 V in normal mode (run x1-cm1-op). With its cascode gate at VDD, the off lvt
+PMOS cascode of a disabled slice still carried 75 nA from its tail at Vsg = 0, so the fourteen
+cascodes of seven disabled slices put about 1.05 uA into the outputs, against 0.47 uA a side
+from the one enabled slice, whose NMOS tail can sink only twice its normal current. Their
+mismatch would also have entered every single-slice comparison of the search as an error
+current.
+
+Fix: in each slice two nfet_01v8 (W 0.42, L 0.5), MNDA and MNDB, pull the input-pair drains to
+VSS when the slice is disabled. The tail current of a disabled slice leaves to VSS and its
+cascodes' sources sit at VSS, so their current fell to 5e-17 A, and with one slice O1P and O1N
+sat at 0.747 V. In normal mode the two devices leak about 30 pA. The slice widened from 56.38
+to 58.22 um in the layout, which passed DRC and LVS (commit 75e63a0). With the fix, pm_cm1_trim1
+at X1 read 83.4 degrees (run x1-stab-2pr) and the headroom row at X1 15.04 mV (run f-headroom).
+In trim mode the disabled slices now draw their tail current, about 1 uA each.
+
+7.12 Comparisons late in the search were regenerated inside one time step
+-------------------------------------------------------------------------
+
+The trim bench at X1 gave 7, 5 and 3 wrong decisions at samples 2, 4 and 7 (run x1-trim-repeat),
+and make mc gave 1 to 4 at ss seeds 5, 10 and 12 and 1 at tt seed 12 (run mc-75e63a0). The search
+of sample 2, run again with the comparator's inputs and outputs saved, showed v(OUTP,OUTN) of
++0.89 V at 125 us read as negative, with the first time point 3.6 ns after the clock edge and
+both latch nodes already half-way down (run x1-search-s2). The trim clock had 0.5 ns corners at
+its edges, but it repeated its first 100 us with r=, and ngspice sets no breakpoints in the
+repeats, so every comparison after the first period was taken with whatever step the
+truncation error allowed, as in section 7.6. The same deck with a clock written out cycle by
+cycle took 44 to 49 points in the first 4 ns of each comparison, and all 14 decisions followed
+the sign of v(OUTP,OUTN) (run x1-search-s2).
+
+Fix: trim_clock.py writes every cycle out, and a test holds the committed clock free of
+repeats with fine corners in its late cycles. Both runs above were made again (runs
+g-x1-trim and mc-452617c).
+
