@@ -192,8 +192,10 @@ figure that shows it. The runs are listed in the README, section 4.
      - The search runs at a 2 us step with resolved clock edges only where the comparator decides,
        and the system bench returns to the looser truncation tolerance after the trim. The
        extracted gm1 made tb and system slower again (doc/failures.rst, section 7.7).
-     - the wall times in the README, section 4. The budgets are not met and stay in
-       signoff/pending.
+     - the wall times in the README, section 4 (run ci-8995cb6): .ci/run took 25.4 minutes,
+       inside the aim of 30, and one trim run up to 171 s, tb up to 278 s and system up to
+       443 s, over their budgets, which stay in signoff/pending. doc/failures.rst, section
+       7.9, keeps the attempts.
    * - F5
      - A large trimmed offset could come from a wrong comparison or from drift between 27 C and
        the corner.

@@ -192,7 +192,7 @@ the schematic, follow.
 Fix: the slice's PMOS cascodes MPCA and MPCB and the bias replica MPCR (W = 2.2, L = 4) are lvt,
 and rows headroom (four corners) and headroom_fast_hot (ff at 1.62 V and 125 C) hold margin_mv at
 15 mV. The row at the crossing is met with no margin to spare. The offset ratio at the crossing
-was not rerun.
+is 2.89 over 16 seeds, 3.05 with the codes at 27 C and 1.8 V (run g-x1-trim).
 
 7.4 The first latch comparator misdecided
 -----------------------------------------
@@ -304,8 +304,8 @@ estimate stays at 32.9 mV.
 
 Fix: gm2's input pair is L = 4 and the pseudo-resistors are L = 0.5. The margin at ss_hot was
 0.004 dB. In trim mode gm2 drives the latch, and its input pair now adds about 0.5 pF to each
-gm2 input beside the 3.5 pF of CIP and CIN. The crossings then missed the budget, which section
-7.10 takes up with two pseudo-resistor pairs in series.
+gm2 input beside the 3.5 pF of CIP and CIN. The crossings then missed the budget, which
+section 7.10 takes up with two pseudo-resistor pairs in series.
 
 7.9 The benches stay over their CI time with the drawn first stage
 ------------------------------------------------------------------
@@ -347,6 +347,12 @@ capacitors) and the kit cells. The runs below changed one thing at a time, on 0.
     choppers and nothing samples it, stops the trim clock after the readout, and ends at 3.1
     ms in place of 5.5 ms. At tt it took 19305 time points, against 22746 with both clocks
     running over the same 3.1 ms.
+
+In run ci-8995cb6, with eight runs in parallel on eight cores, .ci/run took 25.4 minutes, inside
+the aim of 30, with one trim run at 99 to 171 s (the slowest at ss_hot, with its ripple
+transient), tb at 164 to 278 s and system at 253 to 443 s, the slowest of both at ff_cold. The
+trim, tb and system budgets stay pending.
+
 
 7.10 The static gain missed its budget at the crossings
 -------------------------------------------------------
@@ -431,4 +437,17 @@ the sign of v(OUTP,OUTN) (run x1-search-s2).
 Fix: trim_clock.py writes every cycle out, and a test holds the committed clock free of
 repeats with fine corners in its late cycles. Both runs above were made again (runs
 g-x1-trim and mc-452617c).
+
+7.13 The latch output changed state after DONE at ss_cold
+---------------------------------------------------------
+
+In run ci-8995cb6 the system bench at ss_cold counted two late decisions, at 2.58 and 2.92 ms,
+after DONE and with the trim clock held low. The deck run again with the latch's nodes saved
+(run sys-sscold-latch) put both within 4 to 13 ns of a chopping-clock edge (2.58 and 2.92 ms
+are the 41st and 58th edges after 1.78 ms), with the latch clock and reset at 0 V and both
+set-reset inputs at 1.62 V throughout, so the cross-coupled output stage changed state with
+no input, on ideal supplies. After 1.9 ms the bench runs at the loose truncation tolerance, and a
+step across the edge landed in the latch's other state, as in section 7.6. trim_ctrl does not
+read the latch after DONE. Not mended: the tight tolerance on the latch or a latch reset from
+DONE would end it, and the item stays in signoff/pending.
 
