@@ -33,8 +33,8 @@ btemperature temperature 0 v=temper
 * Extraction renumbers the devices of gm1, so their vdsat cannot be read. Each
 * copy below is sized as its device in the slice and is set to that device's
 * terminal voltages, one slice at a time, after the first operating point.
-* A size change in the slice must be made here too. The slice's inner nets
-* The slice schematic names its tails and drains, so a redraw keeps these names.
+* A size change in the slice must be made here too. The slice schematic names
+* its tails and drains, so a redraw keeps the names read below.
 vcopy_ptail    copy_ptail    0 0
 vcopy_pdraina  copy_pdraina  0 0
 vcopy_pdrainb  copy_pdrainb  0 0

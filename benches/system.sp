@@ -17,7 +17,7 @@
 *   1.775 ms         DONE, the code is read out on SDO
 *   1.78 ms          chopping clock restarts
 *   1.9 ms           bridge signal starts, closed loop with the found code
-*   2.25 ms          trim clock stops
+*   2.275 ms         trim clock stops, after its 45 cycles
 *   2.1 to 3.1 ms    gain and ripple, half a signal period
 vsup    vdd      0        pwl(0 0 20u {vdd})
 ibias   vdd      ibias    1u

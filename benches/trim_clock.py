@@ -37,15 +37,6 @@ def cycle(start, resolved):
             f"{(start + PERIOD) * 1e9:.0f}n 0"]
 
 
-def subcircuit(name, points):
-    lines = [f".subckt {name} out params: high=1.8", "vclock out 0 pwl("]
-    for index in range(0, len(points), 6):
-        lines.append("+ " + "  ".join(points[index:index + 6]))
-    lines.append("+ )")
-    lines.append(f".ends {name}")
-    return lines
-
-
 def source():
     points = ["0 0", f"{FIRST * 1e9:.0f}n 0"]
     for index in range(CYCLES):
@@ -61,7 +52,10 @@ def source():
              "* positive at ss. ngspice sets no breakpoints in the repeats of a PWL with",
              "* r=, so every cycle is written out. After the last cycle the clock is held",
              "* low, for the bench that stops clocking once the code has been read out.",
-             *subcircuit("trim_clock", points)]
+             ".subckt trim_clock out params: high=1.8", "vclock out 0 pwl("]
+    for index in range(0, len(points), 6):
+        lines.append("+ " + "  ".join(points[index:index + 6]))
+    lines += ["+ )", ".ends trim_clock"]
     return "\n".join(lines) + "\n"
 
 

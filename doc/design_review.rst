@@ -92,7 +92,8 @@ The following table lists the faults of the first review, R1 to R9.
        aimed at rows that run once a corner.
      - run times recorded in README section 4. In run ci-ee4c0cf the trim, tb and system
        benches were over their budgets (160 s, 470 s and 770 s at worst, all at ff_cold), and
-       .ci/run took 31 minutes. Still open.
+       .ci/run took 31 minutes. In run ci-8995cb6 .ci/run took 25.4 minutes, inside the aim,
+       with the gm1 extracted in every bench; the bench budgets of F4 stay open.
    * - R9
      - With Cm at its low MIM corner and fast transistors the loop crosses over near fchop/2.
      - minor

@@ -10,11 +10,8 @@ sys.path.insert(0, str(ROOT / "benches"))
 import trim_clock  # noqa: E402
 
 
-def corners(name):
-    text = trim_clock.source()
-    body = re.search(rf"\.subckt {name} .*?\.ends {name}", text, re.S)
-    assert body, f"no subcircuit {name}"
-    times = re.findall(r"([\d.]+)n ", body[0])
+def corners():
+    times = re.findall(r"([\d.]+)n ", trim_clock.source())
     return [float(time) * 1e-9 for time in times]
 
 
@@ -27,12 +24,12 @@ def test_committed_file_is_current():
 
 
 def test_corners_rise_in_time():
-    times = corners("trim_clock")
+    times = corners()
     assert all(later > earlier for earlier, later in zip(times, times[1:]))
 
 
 def test_fine_edges_every_other_cycle():
-    times = corners("trim_clock")
+    times = corners()
     assert len(near(times, 25e-6)) == len(near(times, 50e-6)) == 16
     assert len(near(times, 75e-6)) == len(near(times, 100e-6)) == 1
 
@@ -42,11 +39,11 @@ def test_every_cycle_written_out():
     # comparisons late in the search need their own corners.
     text = trim_clock.source()
     assert ") r=" not in text
-    times = corners("trim_clock")
+    times = corners()
     assert len(near(times, 1425e-6)) == len(near(times, 1450e-6)) == 16
     assert len(near(times, 1475e-6)) == len(near(times, 1500e-6)) == 1
 
 
 def test_clock_stops_after_its_cycles():
-    times = corners("trim_clock")
+    times = corners()
     assert times[-1] == 25e-6 + trim_clock.CYCLES * 50e-6
