@@ -68,38 +68,44 @@ signoff prints "met on the schematic" for these rows because the other blocks ar
 The next table gives each binding row with its worst figure over the corners, then the project's
 own rows and the stretch rows.
 
-| row | limit | worst figure | where | view |
-|---|---|---|---|---|
-| 1. offset ratio, untrimmed to trimmed RMS, 16 seeds | at least 2.5 at every corner | 2.95 (tt 3.04, ss_cold 2.96, ff_cold 3.05) | ss_hot | gm1 extracted |
-| 2. worst trimmed first-stage offset, 16 seeds | at most 2 mV | 0.429 mV | ss_hot, seed 11 | gm1 extracted |
-| 3. output ripple at fchop, worst of 16 trimmed seeds | at most 100 mV | 18.2 mV | ss_hot, seed 11 | gm1 extracted |
-| 4. closed-loop gain at 500 Hz | 39.6 to 40.4 dB | 39.84 dB (tt 39.92, ss_hot 39.87, ff_cold 39.94) | ss_cold | gm1 extracted |
-| 5. phase margin, differential loop | at least 50 deg | 86.96 deg | ss_hot | gm1 extracted |
-| 5. phase margin, cmfb1, eight slices | at least 50 deg | 60.9 deg | ss_cold | gm1 extracted |
-| 5. phase margin, cmfb1, Cm out, one / two / four slices | at least 50 deg | 82.6 / 75.4 / 62.6 deg | ss_cold | gm1 extracted |
-| 5. phase margin, cmfb2, lower of normal and trim mode | at least 50 deg | 82.6 deg | ss_cold | gm1 extracted |
-| 6. input noise at 50 kHz | at most 45 nV/rtHz | 29.2 nV/rtHz | ss_hot | gm1 extracted, .noise estimate with the choppers static |
-| 7. supply current | at most 20 uA | 15.6 uA | tt | gm1 extracted |
-| function_tt, gain after power-up and the on-chip trim | 39.6 to 40.4 dB | 39.92 dB | tt | gm1 extracted |
-| function, the same at every corner | 39.6 to 40.4 dB | 39.84 dB (least; tt 39.92, ss_hot 39.86, ff_cold 39.93) | ss_cold | gm1 extracted |
-| startup_cm, output common mode 200 us after the ramp | at most 50 mV | 4.7 mV | tt | gm1 extracted |
-| function_ripple, ripple after DONE with the found code | at most 100 mV | 2.7 mV | ss_cold | gm1 extracted |
-| startup_ripple / startup_diff | at most 100 / 50 mV | 0.72 mV / 14 uV | ss_cold | gm1 extracted |
-| trim_wrong_decisions, 16 seeds | 0 at every corner | 0 in all 64 searches | every corner | gm1 extracted |
-| trim_late_decisions, 16 seeds | 0 at every corner | 0 in all 64 searches | every corner | gm1 extracted |
-| decision_path_idd, TEST low, trim clock low and high | at most 10 nA | 2.2 nA | ss_hot | schematic (kit cells and latch) |
-| decision_path_rail, TEST low | at most 50 mV | 1.2 uV | ss_hot | schematic (kit cells and latch) |
-| headroom, least vds over max(vdsat, 4 kT/q) of a slice device | at least 15 mV | 41.2 mV | ss_hot | gm1 extracted |
-| headroom_fast_hot, the same at ff, 1.62 V, 125 C | at least 15 mV | 15.04 mV | ff, 1.62 V, 125 C | gm1 extracted |
-| stretch: offset ratio | at least 4 | 2.95, missed at every corner | ss_hot | gm1 extracted |
-| stretch: input noise at 50 kHz | at most 30 nV/rtHz | 29.2 nV/rtHz | ss_hot | gm1 extracted |
+| row | limit | worst figure | where | view | run |
+|---|---|---|---|---|---|
+| 1. offset ratio, untrimmed to trimmed RMS, 16 seeds | at least 2.5 at every corner | 2.95 (tt 3.04, ss_cold 2.96, ff_cold 3.05) | ss_hot | gm1 extracted | ci-8995cb6 |
+| 2. worst trimmed first-stage offset, 16 seeds | at most 2 mV | 0.429 mV | ss_hot, seed 11 | gm1 extracted | ci-8995cb6 |
+| 3. output ripple at fchop, worst of 16 trimmed seeds | at most 100 mV | 18.2 mV | ss_hot, seed 11 | gm1 extracted | ci-8995cb6 |
+| 4. closed-loop gain at 500 Hz | 39.6 to 40.4 dB | 39.84 dB (tt 39.92, ss_hot 39.87, ff_cold 39.94) | ss_cold | gm1 extracted | ci-8995cb6 |
+| 5. phase margin, differential loop | at least 50 deg | 86.96 deg | ss_hot | gm1 extracted | ci-8995cb6 |
+| 5. phase margin, cmfb1, eight slices | at least 50 deg | 60.9 deg | ss_cold | gm1 extracted | ci-8995cb6 |
+| 5. phase margin, cmfb1, Cm out, one / two / four slices | at least 50 deg | 82.6 / 75.4 / 62.6 deg | ss_cold | gm1 extracted | ci-8995cb6 |
+| 5. phase margin, cmfb2, lower of normal and trim mode | at least 50 deg | 82.6 deg | ss_cold | gm1 extracted | ci-8995cb6 |
+| 6. input noise at 50 kHz | at most 45 nV/rtHz | 29.2 nV/rtHz | ss_hot | gm1 extracted, .noise estimate with the choppers static | ci-8995cb6 |
+| 7. supply current | at most 20 uA | 15.6 uA | tt | gm1 extracted | ci-8995cb6 |
+| function_tt, gain after power-up and the on-chip trim | 39.6 to 40.4 dB | 39.92 dB | tt | gm1 extracted | ci-8995cb6 |
+| function, the same at every corner | 39.6 to 40.4 dB | 39.84 dB (least; tt 39.92, ss_hot 39.86, ff_cold 39.93) | ss_cold | gm1 extracted | ci-8995cb6 |
+| startup_cm, output common mode 200 us after the ramp | at most 50 mV | 4.7 mV | tt | gm1 extracted | ci-8995cb6 |
+| function_ripple, ripple after DONE with the found code | at most 100 mV | 2.7 mV | ss_cold | gm1 extracted | ci-8995cb6 |
+| startup_ripple / startup_diff | at most 100 / 50 mV | 0.72 mV / 14 uV | ss_cold | gm1 extracted | ci-8995cb6 |
+| trim_wrong_decisions, 16 seeds | 0 at every corner | 0 in all 64 searches | every corner | gm1 extracted | ci-8995cb6 |
+| trim_late_decisions, 16 seeds | 0 at every corner | 0 in all 64 searches | every corner | gm1 extracted | ci-8995cb6 |
+| decision_path_idd, TEST low, trim clock low and high | at most 10 nA | 2.2 nA | ss_hot | schematic (kit cells and latch) | ci-8995cb6 |
+| decision_path_rail, TEST low | at most 50 mV | 1.2 uV | ss_hot | schematic (kit cells and latch) | ci-8995cb6 |
+| headroom, least vds over max(vdsat, 4 kT/q) of a slice device | at least 15 mV | 41.2 mV | ss_hot | gm1 extracted | ci-8995cb6 |
+| headroom_fast_hot, the same at ff, 1.62 V, 125 C | at least 15 mV | 15.04 mV | ff, 1.62 V, 125 C | gm1 extracted | ci-8995cb6 |
+| stretch: offset ratio | at least 4 | 2.95, missed at every corner | ss_hot | gm1 extracted | ci-8995cb6 |
+| stretch: input noise at 50 kHz | at most 30 nV/rtHz | 29.2 nV/rtHz | ss_hot | gm1 extracted | ci-8995cb6 |
 
 The untrimmed first-stage offset is 0.57 to 0.60 mV RMS over the corners and the trimmed one
 0.187 to 0.202 mV. The offset with the code at 27 C and 1.8 V (vos_trimmed_at_trim) gives ratios
 of 2.95 to 3.05, within 1% of those at the corners, so drift between the trim condition and the
 corner costs almost nothing, and the ratio is set by the search at the trim condition. The
 stretch ratio of 4 is missed at every corner and stands in signoff/pending; why the search
-leaves 0.19 mV was not traced in this issue. The system bench printed no wrong decision at any
+leaves 0.19 mV was not traced in this issue. The search of ss_hot seed 11, the worst trimmed
+seed, run again with the comparator's inputs and latch nodes saved (run ci-sshot-s11-latch),
+reproduced its 14 decisions, and in each the latch side that fell followed the sign of
+v(OUTP,OUTN), with 42 to 46 time points in the first 4 ns after the edge. Two comparisons had
+under 5 mV on the first-stage outputs and were decided by gm2's own offset, about 5 mV there,
+which is some 20 uV at the gm1 input; the 20 mV threshold of the wrong-decision row leaves them
+out. The system bench printed no wrong decision at any
 corner, and no late one at tt, ss_hot and ff_cold; at ss_cold it counted two decision changes
 at 2.58 and 2.92 ms, after DONE, with the trim clock stopped (section 2.3 below, and
 signoff/pending).
@@ -235,6 +241,7 @@ Each figure quoted in the project's documents comes from one of the runs in the 
 | x1-noise, x1-decision-op-f | `signoff sim -j 1 ... noise` at X1 at commit a882605 (two pairs, before the slice pull-downs) and at cb3a2ec (four pairs, with them); decision_op at X1 at cb3a2ec, whose decision path is that of 452617c | 2026-12-24 |
 | mc-452617c | `make mc MC_JOBS=4` at commit 452617c, on the schematic: 16 seeds at tt, ss and ff, each code found at 27 C and 1.8 V, offsets at nine supply and temperature conditions | 2026-12-24 |
 | sys-sscold-latch | the system deck of ci-8995cb6 at ss_cold, run again with the latch clock, reset, set-reset inputs and gate inputs saved | 2026-12-24 |
+| ci-sshot-s11-latch | the search deck of ss_hot seed 11 from ci-8995cb6, run again with OUTP, OUTN, the latch clock and both set-reset inputs saved | 2026-12-24 |
 
 The next table gives the wall time of each bench in ci-8995cb6, with eight runs in parallel on
 eight cores, against the budgets of the first-cut review (F4), taken from the times of the files
