@@ -210,6 +210,7 @@ Each figure quoted in the project's documents comes from one of the runs in the 
 
 | run | what was run | date |
 |---|---|---|
+| ci-9ec685a | `.ci/run` in a fresh clone of commit 9ec685a with an empty HOME, after the review's changes to comments, the trim-clock generator's form and its tests: exit 0 in 27.1 minutes (1628 s), every row value identical to ci-8995cb6, and late_decisions = 2 again in the system bench at ss_cold | 2026-12-24 |
 | ci-8995cb6 | `.ci/run` in a fresh clone of commit 8995cb6 with an empty HOME: `make test`, which runs `make layout`, `signoff run signoff/gm1.toml` and `signoff run signoff/hammer_slice.toml`, every bench at every corner with gm1 extracted, 16 seeds per corner in the trim bench | 2026-12-24 |
 | ci-0f17ae7 | `.ci/run` in a fresh clone of commit 0f17ae7 with an empty HOME: `make test`, which runs `make layout`, `signoff run signoff/gm1.toml` and `signoff run signoff/hammer_slice.toml`, every bench at every corner with gm1 extracted, 16 seeds per corner in the trim bench | 2026-12-23 |
 | ci-ee4c0cf | `.ci/run` in a fresh clone of commit ee4c0cf with an empty HOME: `make test`, which runs `signoff run signoff/hammer_slice.toml`, every bench at every corner, 16 seeds per corner in the trim bench | 2026-12-23 |
