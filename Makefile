@@ -97,7 +97,7 @@ trim: netlist cosim $(SPICEINIT)
 	@cat $(patsubst %,$(NETLIST)/%.spice,$(CELLS)) > $(TRIM_RUN)/cells.spice
 	SIGNOFF_DIR=$(abspath $(TRIM_RUN)) SIGNOFF_HEADER=$(abspath $(TRIM_RUN))/header.spice \
 	  SIGNOFF_NETLIST=$(abspath $(TRIM_RUN))/cells.spice SIGNOFF_VDD=$(VDD) SIGNOFF_TEMP=$(TEMP) \
-	  SPICE_USERINIT_DIR=$(abspath $(dir $(SPICEINIT))) $(PYTHON) benches/trim.py
+	  SPICE_USERINIT_DIR=$(abspath $(dir $(SPICEINIT))) $(PYTHON) benches/trim.py --report
 
 # ----------------------------------------------------------------------------
 # Offset table over seeds, supply and temperature

@@ -7,6 +7,9 @@ from pathlib import Path
 
 import numpy as np
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from model import slicing  # noqa: E402
+
 
 class MeasureError(Exception):
     pass
@@ -464,7 +467,35 @@ def headroom(folder):
     yield from headroom_figures(*read_headroom(folder / "headroom.txt"))
 
 
-BENCHES = {"tb": tb, "stab": stab, "system": system, "headroom": headroom}
+# ----------------------------------------------------------------------------
+# Ripple model from block runs
+# ----------------------------------------------------------------------------
+# The model's ripple is taken for the largest trimmed offset that the
+# vos_trimmed row allows, with Gm1 and Cm from block runs at the corner.
+TRIMMED_OFFSET_LIMIT = 2e-3
+
+
+def at_frequency(frequency, values, target):
+    index = int(np.argmin(np.abs(frequency - target)))
+    if abs(frequency[index] - target) > 1e-6 * target:
+        raise MeasureError(f"no point at {target:g} Hz, nearest {frequency[index]:g} Hz")
+    return values[index]
+
+
+def ripple_model(folder):
+    frequency, (short,) = read_wrdata(folder / "ripple_model_gm1.txt", 1, True)
+    gm1 = 2 * abs(at_frequency(frequency, short, CHOP_FREQUENCY))
+    frequency, (current,) = read_wrdata(folder / "ripple_model_cm.txt", 1, True)
+    held = at_frequency(frequency, current, CHOP_FREQUENCY)
+    if held.imag <= 0:
+        raise MeasureError("the held outputs draw no capacitive current from the inputs")
+    miller = held.imag / (2 * math.pi * CHOP_FREQUENCY)
+    yield "gm1_us", gm1 * 1e6
+    yield "miller_pf", miller * 1e12
+    yield "ripple_pp", slicing.ripple(TRIMMED_OFFSET_LIMIT, gm1, CHOP_FREQUENCY, miller)
+
+
+BENCHES = {"tb": tb, "stab": stab, "system": system, "headroom": headroom, "ripple_model": ripple_model}
 
 
 def main(argv):

@@ -283,9 +283,38 @@ def figures(run, vdd, temp, with_ripple=True):
     return result
 
 
+# ----------------------------------------------------------------------------
+# Report for make trim
+# ----------------------------------------------------------------------------
+# A tester fuses FLP[7:0], so the code leads as eight bits, FLP7 first, after
+# the two offsets that it was found for.
+HEADLINE = ("vos_untrimmed", "vos_trimmed_signed", "code")
+
+
+def fuse_bits(code):
+    """FLP[7:0] as a tester fuses it: eight bits, FLP7 first."""
+    complement(code)
+    return f"{code:08b}"
+
+
+def report(result, vdd, temp):
+    """The lines that make trim prints: offsets, the code as fused, then the rest."""
+    missing = [name for name in HEADLINE if name not in result]
+    if missing:
+        raise TrimError(f"no figure {', '.join(missing)} to report")
+    code = int(result["code"])
+    lines = [f"first-stage offset at {vdd:g} V and {temp:g} C, FLP = 0     {result['vos_untrimmed'] * 1e3:+9.4f} mV",
+             f"first-stage offset at {vdd:g} V and {temp:g} C, trimmed     {result['vos_trimmed_signed'] * 1e3:+9.4f} mV",
+             f"FLP[7:0] to fuse, FLP7 first               {fuse_bits(code)}  (0x{code:02X})",
+             ""]
+    lines += [f"{name} = {value:.6g}" for name, value in result.items() if name not in HEADLINE]
+    return lines
+
+
 def main(argv):
     options = argparse.ArgumentParser(description="production trim of one seed")
     options.add_argument("--ripple-corners", help="comma-separated corners that take the ripple transient, all if not given")
+    options.add_argument("--report", action="store_true", help="offsets and the code as fused first, for make trim")
     arguments = options.parse_args(argv)
     try:
         folder = Path(os.environ["SIGNOFF_DIR"])
@@ -295,8 +324,9 @@ def main(argv):
         with_ripple = True
         if arguments.ripple_corners is not None:
             with_ripple = os.environ["SIGNOFF_CORNER"] in arguments.ripple_corners.split(",")
-        for name, value in figures(run, vdd, temp, with_ripple).items():
-            print(f"{name} = {value:.6g}")
+        result = figures(run, vdd, temp, with_ripple)
+        lines = report(result, vdd, temp) if arguments.report else [f"{name} = {value:.6g}" for name, value in result.items()]
+        print("\n".join(lines))
     except (TrimError, measure.MeasureError, KeyError) as error:
         print(f"trim.py: {error}", file=sys.stderr)
         return 1

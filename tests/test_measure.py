@@ -246,3 +246,42 @@ def test_serial_code_without_done_fails():
     time, data, clock, done = serial_waveforms(0b10110100)
     with pytest.raises(measure.MeasureError, match="DONE never rises"):
         measure.serial_code(time, data, clock, 0 * done, 1.8)
+
+
+# ----------------------------------------------------------------------------
+# Ripple model from block runs
+# ----------------------------------------------------------------------------
+
+def write_ripple_model(folder, short, held, frequency=(40e3, 50e3, 60e3)):
+    frequency = np.array(frequency)
+    write_ac(folder / "ripple_model_gm1.txt", frequency, np.full(len(frequency), short))
+    write_ac(folder / "ripple_model_cm.txt", frequency, np.full(len(frequency), held))
+
+
+def test_ripple_model_of_known_blocks(tmp_path):
+    # 142.5 uS and 44 pF give 2 mV x 142.5 uS / (2 x 50 kHz x 44 pF) = 64.77 mV
+    miller = 44e-12
+    write_ripple_model(tmp_path, 71.25e-6 + 3e-6j, 5e-6 + 1j * 2 * math.pi * 50e3 * miller)
+    figures = dict(measure.ripple_model(tmp_path))
+    assert figures["gm1_us"] == pytest.approx(142.5, rel=1e-3)
+    assert figures["miller_pf"] == pytest.approx(44.0, rel=1e-6)
+    assert figures["ripple_pp"] == pytest.approx(64.77e-3, rel=1e-3)
+
+
+def test_ripple_model_with_inductive_current_fails(tmp_path):
+    write_ripple_model(tmp_path, 71.25e-6, -1j * 2 * math.pi * 50e3 * 44e-12)
+    with pytest.raises(measure.MeasureError, match="no capacitive current"):
+        list(measure.ripple_model(tmp_path))
+
+
+def test_ripple_model_without_the_chopping_frequency_fails(tmp_path):
+    write_ripple_model(tmp_path, 71.25e-6, 1j * 1e-5, frequency=(10e3, 20e3, 30e3))
+    with pytest.raises(measure.MeasureError, match="no point at 50000 Hz"):
+        list(measure.ripple_model(tmp_path))
+
+
+def test_ripple_model_without_its_capacitance_run_fails(tmp_path):
+    write_ripple_model(tmp_path, 71.25e-6, 1j * 1e-5)
+    (tmp_path / "ripple_model_cm.txt").unlink()
+    with pytest.raises(measure.MeasureError, match="no such file"):
+        list(measure.ripple_model(tmp_path))

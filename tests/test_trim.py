@@ -90,3 +90,33 @@ def test_tolerance_is_tight_only_inside_the_windows():
     settings = [line for line in lines[lines.index("tran 2u 6e-05"):] if line.startswith("set")]
     assert settings == [trim.EDGE_ACCURACY, trim.QUIET_ACCURACY] * 2
     assert lines.count("resume") == 4
+
+
+# ----------------------------------------------------------------------------
+# make trim report
+# ----------------------------------------------------------------------------
+
+def test_fused_bits_put_flp7_first():
+    assert trim.fuse_bits(0x80) == "10000000"
+    assert trim.fuse_bits(0x01) == "00000001"
+    assert trim.fuse_bits(0x1B) == "00011011"
+
+
+def test_fused_bits_of_a_wide_code_fail():
+    with pytest.raises(trim.TrimError, match="not 8 bits"):
+        trim.fuse_bits(256)
+
+
+def test_report_leads_with_offsets_then_code():
+    result = {"code": 0x1B, "wrong_decisions": 0, "vos_untrimmed": -6.3e-4, "vos_trimmed_signed": 1.25e-4,
+              "vos_trimmed": 1.25e-4}
+    lines = trim.report(result, 1.8, 27)
+    assert "FLP = 0" in lines[0] and lines[0].endswith("-0.6300 mV")
+    assert "trimmed" in lines[1] and lines[1].endswith("+0.1250 mV")
+    assert "00011011  (0x1B)" in lines[2]
+    assert lines[4:] == ["wrong_decisions = 0", "vos_trimmed = 0.000125"]
+
+
+def test_report_without_an_offset_fails():
+    with pytest.raises(trim.TrimError, match="vos_trimmed_signed"):
+        trim.report({"code": 3, "vos_untrimmed": 1e-4}, 1.8, 27)
