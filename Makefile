@@ -133,3 +133,16 @@ test: netlist cosim layout pytest
 
 clean:
 	rm -rf $(BUILD)
+
+# ----------------------------------------------------------------------------
+# Error and noise model
+# ----------------------------------------------------------------------------
+# The table comes from the model and noise benches of a sign-off run:
+# python3 -m model.collect --run build/signoff/hammer_slice
+N          ?= 20000
+TABLE      ?= model/tables/tt.txt
+
+.PHONY: model
+model:
+	@test -f $(TABLE) || { echo "model table $(TABLE) is missing, collect it with python3 -m model.collect"; exit 1; }
+	$(PYTHON) -m model --table $(TABLE) --draws $(N)

@@ -3,6 +3,8 @@
 # ============================================================================
 import math
 
+import numpy as np
+
 SLICES = 8
 STAGES = 3
 
@@ -87,6 +89,48 @@ def search(slice_shares, threshold=0.0):
         if taken != index % 2:
             code ^= sum(1 << slice for slice in group)
     return code, decisions
+
+
+# ----------------------------------------------------------------------------
+# Populations
+# ----------------------------------------------------------------------------
+# The same search over many draws at once, one draw a row. Each row must give
+# the code of search() on that row.
+
+
+def draw_shares(offsets, gains):
+    """shares() of every row of slice offsets and gains."""
+    offsets, gains = np.asarray(offsets, float), np.asarray(gains, float)
+    if offsets.shape != gains.shape or offsets.shape[-1] != SLICES:
+        raise ValueError(f"offsets {offsets.shape} and gains {gains.shape} need {SLICES} columns each")
+    if not np.all(np.isfinite(gains) & (gains > 0)):
+        raise ValueError("every slice gain must be positive")
+    return offsets * gains / gains.sum(axis=-1, keepdims=True)
+
+
+def draw_signs(codes):
+    """signs() of every code, one row a code."""
+    bits = np.asarray(codes)[..., None] >> np.arange(SLICES) & 1
+    return 1 - 2 * bits
+
+
+def draw_search(slice_shares, thresholds=0.0):
+    """search() of every row: the codes and a row of decisions for each."""
+    slice_shares = np.asarray(slice_shares, float)
+    thresholds = np.broadcast_to(np.asarray(thresholds, float), slice_shares.shape[:-1])
+    codes = np.zeros(slice_shares.shape[:-1], dtype=np.int64)
+    decisions = []
+    for index, group in enumerate(groups()):
+        group_sum = (draw_signs(codes)[..., group] * slice_shares[..., group]).sum(axis=-1)
+        taken = (O1_SIGN * group_sum > thresholds).astype(np.int64)
+        decisions.append(taken)
+        codes ^= np.where(taken != index % 2, sum(1 << slice for slice in group), 0)
+    return codes, np.stack(decisions, axis=-1)
+
+
+def draw_trimmed(slice_shares, codes, fixed=0.0):
+    """trimmed_offset() of every row."""
+    return (draw_signs(codes) * np.asarray(slice_shares, float)).sum(axis=-1) + fixed
 
 
 # ----------------------------------------------------------------------------
