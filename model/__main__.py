@@ -3,6 +3,7 @@
 # ============================================================================
 import argparse
 import sys
+import textwrap
 
 import numpy as np
 
@@ -51,13 +52,15 @@ def figures(records, count, seed):
     miller = float(np.mean([record.miller for record in records]))
     chop_frequency = float(np.mean([record.chop_frequency for record in records]))
 
-    seeds = [(record.seed, *seed_trim(record)) for record in records]
+    seeds = [seed_trim(record) for record in records]
+    seeds_before = [seed.untrimmed for seed in seeds]
     noise = [record.vn_50k for record in records if record.vn_50k is not None]
     return dict(
         spreads=spreads, before=before, after=after, sets=sets,
         ratio=ratio(before, after), ratio_ideal=ratio(before, after_ideal),
         gm1=gm1, miller=miller, chop_frequency=chop_frequency,
-        seeds=seeds, table_ratio=ratio([row[2] for row in seeds], [row[3] for row in seeds]),
+        seeds=seeds, table_ratio=ratio(seeds_before, [seed.trimmed for seed in seeds]),
+        table_ratio_ideal=ratio(seeds_before, [seed.trimmed_ideal for seed in seeds]),
         noise=max(noise) if noise else None,
         threshold_from_o1=spread([record.threshold_o1 / (record.integration * record.gm1) for record in records],
                                  "the threshold from O1"),
@@ -69,7 +72,7 @@ def figures(records, count, seed):
 # ----------------------------------------------------------------------------
 
 
-def report(records, result, arguments):
+def report(records, result, options):
     spreads, sets = result["spreads"], result["sets"]
     worst_before, worst_after = worst(result["before"]), worst(result["after"])
     loss = 1 - result["ratio"] / result["ratio_ideal"]
@@ -77,6 +80,7 @@ def report(records, result, arguments):
     ripple_after = ripple(worst_after, result["gm1"], result["chop_frequency"], result["miller"])
 
     rule(f"Table, {len(records)} seeds at {records[0].corner}")
+    line("table", " ".join(options.table))
     line("corner", records[0].corner)
     line("table_seeds", len(records))
     line("slice_offset_mean_uV", 1e6 * spreads.offset.mean, "{:+.2f}")
@@ -93,9 +97,9 @@ def report(records, result, arguments):
     line("miller_pF", 1e12 * result["miller"], "{:.2f}")
     line("chop_frequency_kHz", 1e-3 * result["chop_frequency"], "{:.3f}")
 
-    rule(f"Population, {arguments.draws} draws, seed {arguments.seed}")
-    line("draws", arguments.draws)
-    line("draw_seed", arguments.seed)
+    rule(f"Population, {options.draws} draws, seed {options.seed}")
+    line("draws", options.draws)
+    line("draw_seed", options.seed)
     line("untrimmed_rms_uV", 1e6 * rms(result["before"]), "{:.2f}")
     line("trimmed_rms_uV", 1e6 * rms(result["after"]), "{:.2f}")
     line("ratio", result["ratio"])
@@ -115,10 +119,11 @@ def report(records, result, arguments):
     line("sets_under_2p5_pct", 100 * share_under(2.5, sets), "{:.2f}")
     line("sets_under_4_pct", 100 * share_under(4.0, sets), "{:.2f}")
     line("table_ratio", result["table_ratio"])
+    line("table_ratio_ideal", result["table_ratio_ideal"])
     line("table_ratio_percentile", percentile_of(result["table_ratio"], sets), "{:.1f}")
-    if arguments.place is not None:
-        line("placed_ratio", arguments.place)
-        line("placed_ratio_percentile", percentile_of(arguments.place, sets), "{:.1f}")
+    if options.place is not None:
+        line("placed_ratio", options.place)
+        line("placed_ratio_percentile", percentile_of(options.place, sets), "{:.1f}")
 
     rule("Noise, a .noise estimate with the choppers static")
     if result["noise"] is None:
@@ -128,22 +133,35 @@ def report(records, result, arguments):
 
     rule("Seeds of the table")
     # untrimmed from the shares and fixed part, against the transistors' own
-    print(f"{'seed':>6}  {'FLP[7:0]':>8}  {'untrimmed_uV':>12}  {'transistors_uV':>14}  {'trimmed_uV':>10}")
-    for record, (seed, code, before, after) in zip(records, result["seeds"]):
-        print(f"{seed:>6}  {code:08b}  {1e6 * before:>+12.2f}  {1e6 * record.vos_untrimmed:>+14.2f}  "
-              f"{1e6 * after:>+10.2f}")
+    print(f"{'seed':>6}  {'FLP[7:0]':>8}  {'ideal':>8}  {'untrimmed_uV':>12}  {'transistors_uV':>14}  "
+          f"{'trimmed_uV':>10}")
+    for record, seed in zip(records, result["seeds"]):
+        print(f"{seed.seed:>6}  {seed.code:08b}  {seed.ideal_code:08b}  {1e6 * seed.untrimmed:>+12.2f}  "
+              f"{1e6 * record.vos_untrimmed:>+14.2f}  {1e6 * seed.trimmed:>+10.2f}")
 
     print()
-    print(f"Over {arguments.draws} amplifiers drawn from the block runs at {records[0].corner}, the search lowers "
-          f"the RMS first-stage offset from {1e6 * rms(result['before']):.0f} uV to "
-          f"{1e6 * rms(result['after']):.0f} uV, a ratio of {result['ratio']:.2f}. An ideal comparator would "
-          f"give {result['ratio_ideal']:.2f}, so the comparator costs {100 * loss:.1f}% of it. Sets of "
-          f"{SET_SIZE} seeds give a median ratio of {np.median(sets):.2f}, and {100 * share_under(2.5, sets):.1f}% "
-          f"of them fall under 2.5. The worst trimmed offset is {1e6 * abs(worst_after):.0f} uV, which gives "
-          f"{1e3 * ripple_after:.1f} mV of ripple peak to peak with Gm1 and Cm of the table.")
+    print(summary(records, result, options, loss, worst_after, ripple_after))
+
+
+def summary(records, result, options, loss, worst_after, ripple_after):
+    sets = result["sets"]
+    text = (f"Over {options.draws} amplifiers drawn from the {len(records)} seeds of {' '.join(options.table)} at "
+            f"{records[0].corner}, the search lowers the RMS first-stage offset from "
+            f"{1e6 * rms(result['before']):.0f} uV to {1e6 * rms(result['after']):.0f} uV, a ratio of "
+            f"{result['ratio']:.2f}. An ideal comparator would give {result['ratio_ideal']:.2f}, so the comparator "
+            f"costs {100 * loss:.1f}% of it. Sets of {SET_SIZE} seeds give a median ratio of "
+            f"{np.median(sets):.2f}, and {100 * share_under(2.5, sets):.1f}% of them fall under 2.5. The table's "
+            f"own seeds give {result['table_ratio']:.2f}, at the {percentile_of(result['table_ratio'], sets):.0f}th "
+            f"percentile of the sets.")
+    if options.place is not None:
+        text += (f" A set with a ratio of {options.place:.2f} lies at the "
+                 f"{percentile_of(options.place, sets):.0f}th percentile.")
+    text += (f" The worst trimmed offset is {1e6 * abs(worst_after):.0f} uV, which gives {1e3 * ripple_after:.1f} mV "
+             f"of ripple peak to peak with Gm1 and Cm of the table.")
     if result["noise"] is not None:
-        print(f"The input noise at 50 kHz is {1e9 * result['noise']:.1f} nV/rtHz, an estimate from .noise with "
-              f"the choppers static.")
+        text += (f" The input noise at 50 kHz is {1e9 * result['noise']:.1f} nV/rtHz, an estimate from .noise with "
+                 f"the choppers static.")
+    return textwrap.fill(text, 100)
 
 
 def main(argv=None):

@@ -39,7 +39,8 @@ def seed_tables(run, pattern, samples):
     paths = [run / pattern.format(sample=sample) for sample in range(1, samples + 1)]
     missing = [str(path) for path in paths if not path.is_file()]
     if missing:
-        raise ModelError(f"{len(missing)} of {samples} seed tables are missing: {', '.join(missing)}")
+        shown = ", ".join(missing[:3]) + (", ..." if len(missing) > 3 else "")
+        raise ModelError(f"{len(missing)} of {samples} seed tables are missing: {shown}")
     return paths
 
 
@@ -79,6 +80,7 @@ def collect(run, seeds, samples, noise_pattern, output, command):
     for record in records:
         record.vn_50k = vn_50k
 
+    Path(output).parent.mkdir(parents=True, exist_ok=True)
     write_table(output, records, "model/collect.py", notes=[
         "Generated, do not edit. Regenerate with",
         command,

@@ -5,7 +5,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from model.slicing import SLICES, draw_search, draw_shares, draw_trimmed, search, shares, trimmed_offset
+from model.slicing import SLICES, draw_search, draw_trimmed, search, shares, trimmed_offset
 from model.table import ModelError
 
 SET_SIZE = 16
@@ -132,8 +132,24 @@ def share_under(limit, ratios):
 # ----------------------------------------------------------------------------
 
 
+@dataclass
+class SeedTrim:
+    seed: int
+    code: int
+    ideal_code: int
+    untrimmed: float
+    trimmed: float
+    trimmed_ideal: float
+
+
 def seed_trim(record):
-    """Code, untrimmed and trimmed offset of one seed, from its own block runs."""
+    """Codes and offsets of one seed from its own block runs."""
     slice_shares = shares(record.offsets, record.gains)
     code, _ = search(slice_shares, record.threshold)
-    return code, sum(slice_shares) + record.fixed, trimmed_offset(slice_shares, code, record.fixed)
+    ideal_code, _ = search(slice_shares, 0.0)
+    return SeedTrim(
+        seed=record.seed, code=code, ideal_code=ideal_code,
+        untrimmed=sum(slice_shares) + record.fixed,
+        trimmed=trimmed_offset(slice_shares, code, record.fixed),
+        trimmed_ideal=trimmed_offset(slice_shares, ideal_code, record.fixed),
+    )

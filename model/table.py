@@ -3,7 +3,7 @@
 # ============================================================================
 import math
 from numbers import Integral, Real
-from dataclasses import dataclass, field, fields
+from dataclasses import dataclass, field
 from pathlib import Path
 
 from model.slicing import SLICES
