@@ -301,11 +301,12 @@ def deciding_edges(time, clock, eq, vdd):
     return rises[closing], rises
 
 
-def comparisons(time, o1, clock, eq, decision, vdd):
+def comparisons(time, o1, clock, eq, decision, reset, vdd):
     """One record per comparison: edge, v(O1P,O1N) there, and the decision.
 
     The decision is read at the falling edge after the deciding edge and again
-    at the next rising edge, where trim_ctrl takes it.
+    at the next rising edge, where trim_ctrl takes it. The latch reset must be
+    released at all three edges.
     """
     edges, rises = deciding_edges(time, clock, eq, vdd)
     falls = crossings(time, clock, vdd / 2, rising=False)
@@ -317,8 +318,9 @@ def comparisons(time, o1, clock, eq, decision, vdd):
             raise MeasureError(f"comparison {index} at {edge:.6g} s has no following clock edges")
         held = logic_levels(time, decision, later_falls[:1], vdd, "decision")[0]
         taken = logic_levels(time, decision, later_rises[:1], vdd, "decision")[0]
+        resetting = logic_levels(time, reset, np.array([edge, later_falls[0], later_rises[0]]), vdd, "latch reset")
         records.append({"index": index, "time": float(edge), "o1": float(np.interp(edge, time, o1)),
-                        "held": int(held), "decision": int(taken)})
+                        "held": int(held), "decision": int(taken), "armed": not resetting.any()})
     return records
 
 
@@ -327,45 +329,67 @@ def wrong_decisions(records, threshold=WRONG_THRESHOLD):
 
     O1P above O1N raises OUTP over OUTN in phase 1 and must give a decision of 1.
     A decision that changes between the falling edge and the edge that takes
-    it also counts.
+    it also counts, as does one taken with the latch held in reset.
     """
     wrong = 0
     for record in records:
         expected = int(record["o1"] > 0)
-        if record["held"] != record["decision"]:
+        if record["held"] != record["decision"] or not record["armed"]:
             wrong += 1
         elif abs(record["o1"]) > threshold and record["decision"] != expected:
             wrong += 1
     return wrong
 
 
-def late_changes(time, value, edges, vdd, limit=LATE_LIMIT, slack=EDGE_SLACK):
+def late_changes(time, value, edges, vdd, resets=(), limit=LATE_LIMIT, slack=EDGE_SLACK):
     """Crossings of vdd/2, either way, more than the limit after the latest edge before them.
 
     An edge is taken at its mid-level crossing. A change that the simulator
     puts within the slack before it, because its steps straddle the edge,
-    belongs to that edge.
+    belongs to that edge. A fall may also belong to a rise of the latch reset.
     """
-    changes = np.sort(np.concatenate([crossings(time, value, vdd / 2), crossings(time, value, vdd / 2, rising=False)]))
+    edges, resets = np.asarray(edges, float), np.asarray(resets, float)
+    changes = [(change, edges) for change in crossings(time, value, vdd / 2)]
+    changes += [(change, np.concatenate([edges, resets])) for change in crossings(time, value, vdd / 2, rising=False)]
     late = 0
-    for change in changes:
-        before = edges[edges <= change + slack]
-        if len(before) == 0 or change - before[-1] > limit:
+    for change, causes in changes:
+        before = causes[causes <= change + slack]
+        if len(before) == 0 or change - before.max() > limit:
             late += 1
     return late
 
 
-def decision_figures(time, o1, clock, eq, decision, vdd):
+def decision_figures(time, o1, clock, eq, decision, reset, vdd):
     """Records, wrong decisions and late decisions of one search.
 
-    The decision is the latch output, which may change only just after a
-    deciding edge, since the latch fires on no other edge.
+    The decision is the latch output, which may rise only just after a
+    deciding edge, since the latch fires on no other edge, and fall only then
+    or just after its reset rises.
     """
-    records = comparisons(time, o1, clock, eq, decision, vdd)
+    records = comparisons(time, o1, clock, eq, decision, reset, vdd)
     if len(records) != COMPARISONS:
         raise MeasureError(f"{len(records)} comparisons found, {COMPARISONS} expected")
-    late = late_changes(time, decision, np.array([record["time"] for record in records]), vdd)
+    resets = crossings(time, reset, vdd / 2)
+    late = late_changes(time, decision, np.array([record["time"] for record in records]), vdd, resets)
     return records, wrong_decisions(records), late
+
+
+def first_rise(time, value, vdd, name, after=None):
+    """Time of the first rise through vdd/2, after a given time if one is given."""
+    rises = crossings(time, value, vdd / 2)
+    if after is not None:
+        rises = rises[rises > after]
+    if len(rises) == 0:
+        raise MeasureError(f"{name} never rises" + ("" if after is None else f" after {after:.6g} s"))
+    return float(rises[0])
+
+
+def search_end(time, done, reset, records, vdd):
+    """Times of the last deciding edge, of DONE's rise and of the latch reset after the search."""
+    last = records[-1]["time"]
+    yield "last_decision_s", last
+    yield "done_rise_s", first_rise(time, done, vdd, "DONE")
+    yield "latch_reset_s", first_rise(time, reset, vdd, "the latch reset", after=last)
 
 
 def write_decisions(path, records):
@@ -384,12 +408,13 @@ STARTUP_TIME = 220e-6
 
 
 def system(folder):
-    time, (diff, common, source, done, data, clock, supply, o1, eq, decision) = read_wrdata(folder / "system.txt", 10)
+    time, (diff, common, source, done, data, clock, supply, o1, eq, decision, reset) = read_wrdata(folder / "system.txt", 11)
     vdd = supply[-1]
-    records, wrong, late = decision_figures(time, o1, clock, eq, decision, vdd)
+    records, wrong, late = decision_figures(time, o1, clock, eq, decision, reset, vdd)
     write_decisions(folder / "decisions.log", records)
     yield "wrong_decisions", wrong
     yield "late_decisions", late
+    yield from search_end(time, done, reset, records, vdd)
     period = 1 / CHOP_FREQUENCY
     yield "startup_cm_err", abs(window_mean(time, common, STARTUP_TIME - period, STARTUP_TIME) - vdd / 2)
     yield "startup_diff", abs(window_mean(time, diff, STARTUP_TIME - period, STARTUP_TIME))

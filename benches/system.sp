@@ -15,6 +15,7 @@
 *   220 us           start-up figures, normal mode with FLP = 0
 *   300 us           TEST asserted, the trim runs through 30 trim-clock cycles
 *   1.775 ms         DONE, the code is read out on SDO
+*   1.8 ms           latch held in reset, half a trim-clock period after DONE
 *   1.78 ms          chopping clock restarts
 *   1.9 ms           bridge signal starts, closed loop with the found code
 *   2.275 ms         trim clock stops, after its 45 cycles
@@ -74,7 +75,7 @@ while edge < 1.9m
 end
 
 save v(outp) v(outn) v(sp) v(sn) v(done) v(sdo) v(tclk) v(vdd)
-save v(xdut.xcore.xcore.o1p) v(xdut.xcore.xcore.o1n) v(xdut.eq) v(xdut.decision)
+save v(xdut.xcore.xcore.o1p) v(xdut.xcore.xcore.o1n) v(xdut.eq) v(xdut.decision) v(xdut.latch_rst)
 tran 1u 3.1m
 let edge = 300u
 while edge < 1.9m
@@ -85,6 +86,6 @@ while edge < 1.9m
   let edge = edge + 25u
 end
 
-wrdata system.txt v(outp)-v(outn) (v(outp)+v(outn))/2 v(sp)-v(sn) v(done) v(sdo) v(tclk) v(vdd) v(xdut.xcore.xcore.o1p)-v(xdut.xcore.xcore.o1n) v(xdut.eq) v(xdut.decision)
+wrdata system.txt v(outp)-v(outn) (v(outp)+v(outn))/2 v(sp)-v(sn) v(done) v(sdo) v(tclk) v(vdd) v(xdut.xcore.xcore.o1p)-v(xdut.xcore.xcore.o1n) v(xdut.eq) v(xdut.decision) v(xdut.latch_rst)
 .endc
 .end

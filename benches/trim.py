@@ -32,8 +32,8 @@ CODE_NETS       = [f"xdut.flps{bit}" for bit in range(8)]
 TRIM_CONDITION  = [f".temp {TRIM_TEMP}", f".param vdd={TRIM_VDD}"]
 
 # Decision path, in the column order of search.txt
-DECISION_NETS    = ["tclk", "xdut.eq", "xdut.decision", f"{CORE}.o1p", f"{CORE}.o1n"]
-DECISION_VECTORS = ["v(tclk)", "v(xdut.eq)", "v(xdut.decision)", f"v({CORE}.o1p)-v({CORE}.o1n)"]
+DECISION_NETS    = ["tclk", "xdut.eq", "xdut.decision", "xdut.latch_rst", f"{CORE}.o1p", f"{CORE}.o1n"]
+DECISION_VECTORS = ["v(tclk)", "v(xdut.eq)", "v(xdut.decision)", "v(xdut.latch_rst)", f"v({CORE}.o1p)-v({CORE}.o1n)"]
 
 # With the loose truncation tolerance of the other benches, single time steps
 # of a nanosecond crossed whole gate transitions of the decision path. The
@@ -199,8 +199,8 @@ def trim(run):
     if found["done_level"] < 0.8 * TRIM_VDD:
         raise TrimError(f"DONE is at {found['done_level']:.3f} V when the search should have ended")
     code = code_from_levels([found[f"level{bit}"] for bit in range(8)], TRIM_VDD)
-    time, (clock, eq, decision, o1) = measure.read_wrdata(run.folder / "search.txt", len(DECISION_VECTORS))
-    records, wrong, late = measure.decision_figures(time, o1, clock, eq, decision, TRIM_VDD)
+    time, (clock, eq, decision, reset, o1) = measure.read_wrdata(run.folder / "search.txt", len(DECISION_VECTORS))
+    records, wrong, late = measure.decision_figures(time, o1, clock, eq, decision, reset, TRIM_VDD)
     measure.write_decisions(run.folder / "decisions.log", records)
     return code, wrong, late
 

@@ -26,9 +26,6 @@ T {setb low sets Q, resetb low clears it,
 both high (precharge) hold it} 880 190 0 0 0.2 0.2 {}
 T {RST forces Q low whatever the comparator does,
 so the pair never rests at mid-supply} 1380 190 0 0 0.2 0.2 {}
-T {32 fF on Q and its complement hold
-the state through the logic's edges,
-a simulated flip appeared without them} 1000 230 0 0 0.2 0.2 {}
 C {iopin.sym} -560 -300 0 1 {name=p1 lab=VDD}
 C {iopin.sym} -560 150 0 1 {name=p2 lab=VSS}
 C {ipin.sym} -560 -20 0 0 {name=p3 lab=INP}
@@ -83,9 +80,7 @@ N -560 150 0 150 {lab=VSS}
 N 0 150 760 150 {lab=VSS}
 N 760 150 940 150 {lab=VSS}
 N 940 150 1080 150 {lab=VSS}
-N 1080 150 1140 150 {lab=VSS}
-N 1140 150 1260 150 {lab=VSS}
-N 1260 150 1300 150 {lab=VSS}
+N 1080 150 1300 150 {lab=VSS}
 N 1300 150 1440 150 {lab=VSS}
 N 1440 150 1580 150 {lab=VSS}
 N 1580 150 1760 150 {lab=VSS}
@@ -171,13 +166,9 @@ N 980 -160 1140 -160 {lab=Q}
 N 1140 -160 1140 -100 {lab=Q}
 N 1140 -100 1140 -10 {lab=Q}
 N 1140 -10 1120 -10 {lab=Q}
-N 1140 -10 1140 10 {lab=Q}
-N 1140 70 1140 150 {lab=VSS}
-N 1260 140 1260 150 {lab=VSS}
 N 1080 -60 1180 -60 {lab=#net6}
 N 1180 -60 1180 80 {lab=#net6}
-N 1180 80 1260 80 {lab=#net6}
-N 1260 80 1360 80 {lab=#net6}
+N 1180 80 1360 80 {lab=#net6}
 N 1360 80 1520 80 {lab=#net6}
 N 1360 -90 1360 80 {lab=#net6}
 N 1360 -90 1400 -90 {lab=#net6}
@@ -254,5 +245,3 @@ C {lab_pin.sym} 1470 20 0 1 {name=l32 lab=VSS}
 C {lab_pin.sym} 1610 20 0 1 {name=l33 lab=VSS}
 C {lab_pin.sym} 1790 20 0 1 {name=l34 lab=VSS}
 C {lab_pin.sym} 1690 20 0 0 {name=l35 lab=RST}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1140 40 0 0 {name=CQ model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1260 110 0 0 {name=CQB model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}

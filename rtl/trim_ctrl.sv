@@ -12,6 +12,7 @@ module trim_ctrl (
   output logic       trim,
   output logic       eq,
   output logic       fire,
+  output logic       arm,
   output logic       reset,
   output logic       done,
   output logic       sdo
@@ -135,7 +136,7 @@ module trim_ctrl (
   end
 
   // --------------------------------------------------------------------------
-  // Analog outputs and comparator clock enable
+  // Analog outputs, comparator clock enable and latch arm
   // --------------------------------------------------------------------------
   // en, flp and the rise of eq reach the core on the falling edge after the
   // state machine sets them, and eq falls on the rising edge itself. The
@@ -143,17 +144,23 @@ module trim_ctrl (
   // integration until the falling edge, and the comparator, whose clock
   // fire lets through for that high half-period only, never holds a decision
   // against inputs that EQ or a new slice pattern has begun to move.
+  //
+  // arm releases the latch's reset. It changes on the falling edge so that
+  // the reset after the search comes half a period after the rising edge on
+  // which the last decision is taken, not in a race with it.
   always_ff @(negedge clk or negedge rst_n) begin
     if (!rst_n) begin
       en      <= 8'h00;
       flp     <= 8'h00;
       eq_held <= 1'b0;
       fire    <= 1'b0;
+      arm     <= 1'b0;
     end else begin
       en      <= en_next;
       flp     <= flp_next;
       eq_held <= eq_next;
       fire    <= test && trim && !eq_next;
+      arm     <= test && trim;
     end
   end
 

@@ -29,10 +29,12 @@ xbuf_rst    RST_N    VSS VSS VDD VDD rst_b   sky130_fd_sc_hd__buf_1
 * decision with the compared inputs in place. The set-reset stage keeps the
 * result until the next comparison, through the edge on which trim_ctrl takes
 * it. TEST gates the clock at transistor level, so normal mode does not rest
-* on the logic. TEST or RST_N low holds the latch output low, at a logic level
-* in an operating point.
+* on the logic. The latch output is held low whenever no search runs: TEST or
+* RST_N low, or arm low. arm follows trim on the falling edge, so the reset
+* after the search lands half a period after the rising edge on which
+* trim_ctrl takes the last decision.
 xgate_clk   clk_b fire test_b    VSS VSS VDD VDD latch_clk sky130_fd_sc_hd__and3_2
-xnand_rst   test_b rst_b         VSS VSS VDD VDD latch_rst sky130_fd_sc_hd__nand2_1
+xnand_rst   test_b rst_b arm     VSS VSS VDD VDD latch_rst sky130_fd_sc_hd__nand3_1
 xlatch      VDD VSS OUTP OUTN latch_clk latch_rst decision latch
 
 * ----------------------------------------------------------------------------
@@ -42,13 +44,13 @@ abr_in  [clk_b rst_b test_b decision] [clk_l rst_l test_l decision_l] trim_adc
 alogic  [clk_l rst_l test_l decision_l]
 +       [en7_l en6_l en5_l en4_l en3_l en2_l en1_l en0_l
 +        flp7_l flp6_l flp5_l flp4_l flp3_l flp2_l flp1_l flp0_l
-+        trim_l eq_l fire_l reset_l done_l sdo_l] trim_cosim
++        trim_l eq_l fire_l arm_l reset_l done_l sdo_l] trim_cosim
 abr_out [en7_l en6_l en5_l en4_l en3_l en2_l en1_l en0_l
 +        flp7_l flp6_l flp5_l flp4_l flp3_l flp2_l flp1_l flp0_l
-+        trim_l eq_l fire_l reset_l done_l sdo_l]
++        trim_l eq_l fire_l arm_l reset_l done_l sdo_l]
 +       [en7_t en6_t en5_t en4_t en3_t en2_t en1_t en0_t
 +        flp7_t flp6_t flp5_t flp4_t flp3_t flp2_t flp1_t flp0_t
-+        trim_t eq_t fire reset_t done_t sdo_t] trim_dac
++        trim_t eq_t fire arm reset_t done_t sdo_t] trim_dac
 
 .model trim_adc      adc_bridge in_low={0.4*vdd} in_high={0.6*vdd}
 +                    rise_delay=1n fall_delay=1n
