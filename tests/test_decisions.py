@@ -135,6 +135,15 @@ def test_late_changes_against_a_reset_edge():
     assert measure.late_changes(time, np.where(time > 510e-9, VDD, 0.0), edges, VDD, resets) == 1
 
 
+@pytest.mark.parametrize("cleared, late", [(310e-9, 0), (380e-9, 1), (610e-9, 0), (680e-9, 1)])
+def test_late_changes_take_the_latest_of_edges_and_resets(cleared, late):
+    # The reset at 300 ns lies between the two edges, in time but not in the lists.
+    time = np.arange(0, 1e-6, 1e-9)
+    falls = np.where((time > 110e-9) & (time < cleared), VDD, 0.0)
+    edges, resets = np.array([100e-9, 600e-9]), np.array([300e-9])
+    assert measure.late_changes(time, falls, edges, VDD, resets) == late
+
+
 # ----------------------------------------------------------------------------
 # Latch reset after the search
 # ----------------------------------------------------------------------------
