@@ -205,39 +205,59 @@ def trim(run):
     return code, wrong, late
 
 
+def static_readings(run, states, vdd, label, settings, extra=()):
+    """v(VGP,VGN), v(FBP,FBN) and v(OUTP,OUTN) of each state in static chopper phases.
+
+    A state is (name, description, alter lines, phases). Every state is read
+    one operating point after another in one deck, by altering its sources and
+    the chopping clock. An output outside the limit voids the run.
+    """
+    control = [f"option gmin={OFFSET_GMIN}"]
+    for name, _, alters, phases in states:
+        control += alters
+        for phase in phases:
+            level = {"phase1": 1, "phase2": 0}[phase]
+            point = f"{name}_{phase}"
+            control += [f"alter @vclk[pulse] = [ {level * vdd:.6g} {level * vdd:.6g} 10u 5n 5n 9.995u 20u ]", "op",
+                        f"let vg_{point} = v({CORE}.vgp) - v({CORE}.vgn)",
+                        f"let vfb_{point} = v({CORE}.fbp) - v({CORE}.fbn)",
+                        f"let vout_{point} = v(outp) - v(outn)",
+                        f'echo "vg_{point} = $&vg_{point}"', f'echo "vfb_{point} = $&vfb_{point}"',
+                        f'echo "vout_{point} = $&vout_{point}"']
+    log = run.deck(f"offsets_{label}", settings, control, extra)
+    results = {}
+    for name, description, _, phases in states:
+        results[name] = {}
+        for phase in phases:
+            point = f"{name}_{phase}"
+            found = values(log, [f"vg_{point}", f"vfb_{point}", f"vout_{point}"])
+            readings = {key: found[f"{key}_{point}"] for key in ("vg", "vfb", "vout")}
+            if abs(readings["vout"]) > OUTPUT_LIMIT:
+                raise TrimError(f"{label} {description} {phase}: the output rests at {readings['vout']:.3f} V, "
+                                f"outside +-{OUTPUT_LIMIT} V")
+            results[name][phase] = readings
+    return results
+
+
 def static_offsets(run, codes, vdd, label, extra=()):
     """First-stage offset, second-stage share and feedback-plate reading of each code.
 
-    Every code is read in both static chopper phases, one operating point after
-    another in one deck, by altering the flip pins and the chopping clock.
+    Every code is read in both static chopper phases, by altering the flip pins
+    and the chopping clock.
     """
-    control = [f"option gmin={OFFSET_GMIN}"]
-    for index, code in enumerate(codes):
-        control += [f"alter v{pin} dc = {level * vdd:.6g}" for pin, level in bits(code).items()]
-        for phase, level in (("phase1", 1), ("phase2", 0)):
-            name = f"c{index}_{phase}"
-            control += [f"alter @vclk[pulse] = [ {level * vdd:.6g} {level * vdd:.6g} 10u 5n 5n 9.995u 20u ]", "op",
-                        f"let vg_{name} = v({CORE}.vgp) - v({CORE}.vgn)",
-                        f"let vfb_{name} = v({CORE}.fbp) - v({CORE}.fbn)",
-                        f"let vout_{name} = v(outp) - v(outn)",
-                        f'echo "vg_{name} = $&vg_{name}"', f'echo "vfb_{name} = $&vfb_{name}"',
-                        f'echo "vout_{name} = $&vout_{name}"']
-    log = run.deck(f"offsets_{label}", {"rst_init": 1, "clk_low": 1, "clk_high": 1, **bits(codes[0])}, control, extra)
-    results = []
-    for index, code in enumerate(codes):
-        readings = {}
-        for phase in ("phase1", "phase2"):
-            name = f"c{index}_{phase}"
-            found = values(log, [f"vg_{name}", f"vfb_{name}", f"vout_{name}"])
-            readings[phase] = {key: found[f"{key}_{name}"] for key in ("vg", "vfb", "vout")}
-            if abs(readings[phase]["vout"]) > OUTPUT_LIMIT:
-                raise TrimError(f"{label} code {code} {phase}: the output rests at {readings[phase]['vout']:.3f} V, "
-                                f"outside +-{OUTPUT_LIMIT} V")
-        offset, share = first_stage_offset(readings["phase1"]["vg"], readings["phase2"]["vg"])
-        plate = first_stage_offset(readings["phase1"]["vfb"], readings["phase2"]["vfb"])[0]
-        output = output_offset(readings["phase1"]["vout"], readings["phase2"]["vout"])
-        results.append({"offset": offset, "share": share, "plate": plate, "output": output})
-    return results
+    states = [(f"c{index}", f"code {code}", [f"alter v{pin} dc = {level * vdd:.6g}" for pin, level in bits(code).items()],
+               ("phase1", "phase2"))
+              for index, code in enumerate(codes)]
+    found = static_readings(run, states, vdd, label, {"rst_init": 1, "clk_low": 1, "clk_high": 1, **bits(codes[0])}, extra)
+    return [phase_offsets(found[f"c{index}"]) for index in range(len(codes))]
+
+
+def phase_offsets(readings):
+    """Offset, second-stage share, plate and output readings from the two phases of one state."""
+    offset, share = first_stage_offset(readings["phase1"]["vg"], readings["phase2"]["vg"])
+    plate = first_stage_offset(readings["phase1"]["vfb"], readings["phase2"]["vfb"])[0]
+    output = output_offset(readings["phase1"]["vout"], readings["phase2"]["vout"])
+    return {"offset": offset, "share": share, "plate": plate, "output": output}
 
 
 def ripple(run, code):
