@@ -36,11 +36,12 @@ SWEEP_STEP      = 0.1e-3
 
 # Latch, from a clocked ramp of v(OUTP,OUTN), up and then down
 RAMP_SPAN       = 25e-3
-RAMP_STEP       = 2.5e-3
+RAMP_STEP       = 5e-3
 LATCH_PERIOD    = 1e-6
 LATCH_FIRST     = 1e-6
 LATCH_CORNER    = 0.5e-9
 LATCH_CORNERS   = 8
+LATCH_RELEASE   = 0.5e-6
 
 # A slice share sum further than this from the all-on offset voids the model
 SHARE_TOLERANCE = 0.1e-3
@@ -228,14 +229,15 @@ def enables(levels, vdd):
 
 
 def enable_sources():
-    # Measurement: the enable lines are forced over the multiplexer outputs,
-    # which drive the same level when every slice is on.
-    return [f"vens{index} xdut.ens{index} 0 {{vdd}}" for index in range(SLICES)]
+    return ["* Measurement: the enable lines are forced over the multiplexer outputs,",
+            "* which drive the same level when every slice is on.",
+            *(f"vens{index} xdut.ens{index} 0 {{vdd}}" for index in range(SLICES))]
 
 
 def slice_offsets(run, vdd):
     """All-on offset, each slice's own offset and gm, from closed-loop operating points."""
-    extra = [*enable_sources(), f"iinj {CORE}.o1p {CORE}.o1n dc 0"]
+    extra = [*enable_sources(), "* Measurement: a known current between the first-stage outputs",
+             f"iinj {CORE}.o1p {CORE}.o1n dc 0"]
     states = [("all", "all slices", enables([1] * SLICES, vdd) + ["alter iinj dc = 0"], BOTH_PHASES)]
     for index in range(SLICES):
         alone = [int(other == index) for other in range(SLICES)]
@@ -257,16 +259,16 @@ def slice_offsets(run, vdd):
 
 
 def trim_mode_sources():
-    # Measurement: the logic's trim, eq and reset lines are forced to a
-    # comparison's integration cycle, so that no state of the cosimulated logic
-    # enters an operating point.
-    return [*enable_sources(), "vtrim xdut.trim 0 {vdd}", "veq xdut.eq 0 0", "vreset xdut.reset 0 0"]
+    return [*enable_sources(),
+            "* Measurement: trim, eq and reset are forced to an integration cycle, so",
+            "* that no state of the cosimulated logic enters an operating point.",
+            "vtrim xdut.trim 0 {vdd}", "veq xdut.eq 0 0", "vreset xdut.reset 0 0"]
 
 
 def gm2_sweep(run):
     """v(OUTP,OUTN) and their common mode against v(O1P,O1N) in trim mode, and O1's common mode."""
     extra = [*trim.TRIM_CONDITION, *trim_mode_sources(),
-             # Measurement: O1P and O1N are forced about cmfb1's reference.
+             "* Measurement: O1P and O1N are forced about the reference of cmfb1",
              "vo1d o1d 0 dc 0",
              f"bo1p {CORE}.o1p 0 v = v({CORE}.vcmref1) + v(o1d)/2",
              f"bo1n {CORE}.o1n 0 v = v({CORE}.vcmref1) - v(o1d)/2"]
@@ -304,11 +306,14 @@ def latch_ramp(run, o1_cm, out_cm):
         clock += [f"+ {start + LATCH_PERIOD / 2:.9g} {{vdd}}", f"+ {start + LATCH_PERIOD / 2 + 1e-9:.9g} 0"]
 
     extra = [*trim.TRIM_CONDITION, *trim_mode_sources(),
-             # Measurement: O1 rests at its common mode, and the comparator
-             # inputs, the latch clock and its reset are driven by the bench.
+             "* Measurement: O1 is held at its common mode, and the comparator inputs,",
+             "* the latch clock and its reset are driven by the bench. The reset holds",
+             "* the set-reset stage at a logic level through the operating point and",
+             "* lets go before the first clock edge.",
              f"vo1p {CORE}.o1p 0 dc {o1_cm:.6g}", f"vo1n {CORE}.o1n 0 dc {o1_cm:.6g}",
              f"voutp outp 0 {ramp(1)}", f"voutn outn 0 {ramp(-1)}",
-             "vlrst xdut.latch_rst 0 0", "vlclk xdut.latch_clk 0 pwl(", *clock, "+ )"]
+             f"vlrst xdut.latch_rst 0 pwl(0 {{vdd}} {LATCH_RELEASE:.9g} {{vdd}} {LATCH_RELEASE + 1e-9:.9g} 0)",
+             "vlclk xdut.latch_clk 0 pwl(", *clock, "+ )"]
     control = [trim.EDGE_ACCURACY, "save v(outp) v(outn) v(xdut.latch_clk) v(xdut.decision)",
                f"tran 100n {stop:.9g}", "wrdata latch_ramp.txt v(outp)-v(outn) v(xdut.latch_clk) v(xdut.decision)"]
     run.deck("latch", {"rst_init": 1, "test": 1, "clk_low": 0, "clk_high": 0}, control, extra)
