@@ -3,7 +3,6 @@
 # ============================================================================
 import math
 import os
-import re
 import subprocess
 import sys
 from pathlib import Path
@@ -273,7 +272,7 @@ def gm2_sweep(run):
              f"bo1p {CORE}.o1p 0 v = v({CORE}.vcmref1) + v(o1d)/2",
              f"bo1n {CORE}.o1n 0 v = v({CORE}.vcmref1) - v(o1d)/2"]
     control = [f"option gmin={trim.OFFSET_GMIN}", "op", f"let o1_cm = v({CORE}.vcmref1)", 'echo "o1_cm = $&o1_cm"',
-               f"save v(outp) v(outn) v(o1d)",
+               "save v(outp) v(outn) v(o1d)",
                f"dc vo1d {-SWEEP_SPAN:.6g} {SWEEP_SPAN:.6g} {SWEEP_STEP:.6g}",
                "wrdata gm2_sweep.txt v(outp)-v(outn) (v(outp)+v(outn))/2"]
     log = run.deck("gm2", {"rst_init": 1, "test": 1, "clk_low": 0, "clk_high": 0}, control, extra)
@@ -338,7 +337,7 @@ def ramp_decisions(time, vectors, vdd):
 
 def miller(folder, header, netlist):
     """Cm of each side of gm2 from a small AC deck of its Miller capacitors alone."""
-    lines = [f"* miller", f".include {header}"]
+    lines = ["* miller", f".include {header}"]
     for index, words in enumerate(miller_instances(netlist)):
         lines += [f"vcm{index} plate{index} 0 dc 0 ac 1", f"{words[0]} plate{index} 0 {' '.join(words[3:])}"]
     lines += [".control", f"ac lin 1 {MILLER_FREQUENCY:g} {MILLER_FREQUENCY:g}"]
@@ -423,33 +422,33 @@ def figures(run, vdd, corner, seed, header, netlist):
     write_log(run.folder / "model.log", record, parts, {"model": model_code, "ideal": ideal_code, "transistor": code})
 
     return {
-        "code_transistor":       code,
-        "code_model":            model_code,
-        "code_ideal":            ideal_code,
-        "code_model_matches":    int(model_code == code),
-        "search_wrong_decisions": wrong,
-        "search_late_decisions": late,
-        "vos_untrimmed":         all_on["offset"],
-        "vos_untrimmed_sq":      all_on["offset"] ** 2,
-        "vos_trimmed":           abs(trimmed),
-        "vos_trimmed_sq":        trimmed ** 2,
-        "vos_trimmed_ideal":     abs(slicing.trimmed_offset(shares, ideal_code, residual)),
+        "code_transistor":                code,
+        "code_model":                     model_code,
+        "code_ideal":                     ideal_code,
+        "code_model_matches":             int(model_code == code),
+        "search_wrong_decisions":         wrong,
+        "search_late_decisions":          late,
+        "vos_untrimmed":                  all_on["offset"],
+        "vos_untrimmed_sq":               all_on["offset"] ** 2,
+        "vos_trimmed":                    abs(trimmed),
+        "vos_trimmed_sq":                 trimmed ** 2,
+        "vos_trimmed_ideal":              abs(slicing.trimmed_offset(shares, ideal_code, residual)),
         "vos_trimmed_at_transistor_code": abs(slicing.trimmed_offset(shares, code, residual)),
-        "share_residual":        residual,
-        "gm1":                   gm1,
-        "miller":                cm,
-        "integration":           integration,
-        "integration_rms_error": scatter,
-        "gm2_offset_o1":         parts["gm2_offset_o1"],
-        "gm2_gain":              parts["gm2_gain"],
-        "latch_offset":          parts["latch_offset"],
-        "latch_offset_o1":       parts["latch_offset_o1"],
-        "threshold_o1":          parts["threshold_o1"],
-        "threshold_resolution_o1": parts["resolution_o1"],
-        "threshold":             threshold,
-        "comparator_misses":     comparator_misses(records, parts["threshold_o1"], parts["resolution_o1"]),
-        "ripple_untrimmed":      slicing.ripple(all_on["offset"], gm1, CHOP_FREQUENCY, cm),
-        "ripple_trimmed":        slicing.ripple(trimmed, gm1, CHOP_FREQUENCY, cm),
+        "share_residual":                 residual,
+        "gm1":                            gm1,
+        "miller":                         cm,
+        "integration":                    integration,
+        "integration_rms_error":          scatter,
+        "gm2_offset_o1":                  parts["gm2_offset_o1"],
+        "gm2_gain":                       parts["gm2_gain"],
+        "latch_offset":                   parts["latch_offset"],
+        "latch_offset_o1":                parts["latch_offset_o1"],
+        "threshold_o1":                   parts["threshold_o1"],
+        "threshold_resolution_o1":        parts["resolution_o1"],
+        "threshold":                      threshold,
+        "comparator_misses":              comparator_misses(records, parts["threshold_o1"], parts["resolution_o1"]),
+        "ripple_untrimmed":               slicing.ripple(all_on["offset"], gm1, CHOP_FREQUENCY, cm),
+        "ripple_trimmed":                 slicing.ripple(trimmed, gm1, CHOP_FREQUENCY, cm),
     }
 
 

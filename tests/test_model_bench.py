@@ -266,3 +266,52 @@ def test_missing_miller_capacitor_fails(tmp_path):
     (tmp_path / "cells.spice").write_text(GM2.replace("XCMB I2N net4", "XCMB I2N VSS"))
     with pytest.raises(bench.ModelBenchError, match="1 Miller"):
         bench.miller_instances(tmp_path / "cells.spice")
+
+
+# ----------------------------------------------------------------------------
+# Static readings of the shared rig
+# ----------------------------------------------------------------------------
+
+class CannedRun:
+    """Stands in for trim.Run and answers every deck with one log."""
+
+    def __init__(self, log):
+        self.log, self.decks = log, []
+
+    def deck(self, name, settings, control, extra=()):
+        self.decks.append((name, control, list(extra)))
+        return self.log
+
+
+def canned_log(points):
+    return "\n".join(f"{key}_{point} = {value:g}" for point, readings in points.items()
+                     for key, value in zip(("vg", "vfb", "vout"), readings)) + "\n"
+
+
+STATES = [("all", "all slices", ["alter vens0 dc = 1.8"], bench.BOTH_PHASES),
+          ("g0", "slice 0 injected", ["alter iinj dc = 1e-08"], ("phase1",))]
+
+
+def test_static_readings_per_state_and_phase():
+    run = CannedRun(canned_log({"all_phase1": (-1.2e-3, -1.0e-3, 0.1), "all_phase2": (-0.8e-3, -1.0e-3, -0.1),
+                                "g0_phase1": (-2.2e-3, -2.0e-3, 0.05)}))
+    found = bench.trim.static_readings(run, STATES, VDD, "slices", {}, ["iinj a b dc 0"])
+    offset = bench.trim.phase_offsets(found["all"])
+    assert offset["offset"] == pytest.approx(1.0e-3) and offset["share"] == pytest.approx(-0.2e-3)
+    assert found["g0"]["phase1"]["vg"] == pytest.approx(-2.2e-3) and "phase2" not in found["g0"]
+    name, control, extra = run.decks[0]
+    assert name == "offsets_slices" and extra == ["iinj a b dc 0"]
+    assert control.count("op") == 3
+
+
+def test_static_readings_output_outside_limit_fails():
+    run = CannedRun(canned_log({"all_phase1": (-1.2e-3, -1.0e-3, 0.31), "all_phase2": (-0.8e-3, -1.0e-3, -0.1),
+                                "g0_phase1": (-2.2e-3, -2.0e-3, 0.05)}))
+    with pytest.raises(bench.trim.TrimError, match="all slices phase1: the output rests at 0.310 V"):
+        bench.trim.static_readings(run, STATES, VDD, "slices", {})
+
+
+def test_static_readings_missing_point_fails():
+    run = CannedRun(canned_log({"all_phase1": (-1.2e-3, -1.0e-3, 0.1), "all_phase2": (-0.8e-3, -1.0e-3, -0.1)}))
+    with pytest.raises(bench.trim.TrimError, match="no value for vg_g0_phase1"):
+        bench.trim.static_readings(run, STATES, VDD, "slices", {})
