@@ -234,3 +234,84 @@ figure that shows it. The runs are listed in the README, section 4.
        vds over the larger of vdsat and 4 kT/q of every slice device: 15.04 mV at the crossing
        against a row of 15 mV (run f-headroom). The offset ratio at the crossing, from the trim
        bench's 16 seeds, is in the README, section 2 (run g-x1-trim).
+
+5. Review of the closed corners
+===============================
+
+The circuit with every transistor row met at the four corners and gm1 extracted was reviewed on a
+clean clone, with the trim bench run on further seed sets, each slice's offset measured alone, and
+make tb and make trim run as a new user would. A second reader took the proposed changes. The
+next table lists the findings F10 to F16 and what covers each. The runs are listed in the README,
+section 4.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F10
+     - The latch output changed state after DONE at ss_cold, with the trim clock held and no
+       comparison running, and 32 fF hold capacitors sat on Q and its complement.
+     - major
+     - The latch is reset by a kit NAND3 of TEST, RST_N and arm, a trim_ctrl register that
+       follows trim on the falling edge, so it is held whenever no search runs. A search run
+       without the hold capacitors showed no flip at the search's own tolerance, and they are
+       removed. doc/failures.rst, sections 8.1 to 8.4.
+     - rows system_late_decisions and system_wrong_decisions at every corner, and the
+       decision-path rows after DONE (decision_path_idd_done_clock_low and _high,
+       decision_path_rail_done_clock_low and _high, decision_path_set_before_reset). Runs
+       sys-sscold-latch and trim-tt-nocap-latch.
+   * - F11
+     - The cause of the offset ratio of about 3 against the stretch ratio of 4 was not traced.
+     - major
+     - The model bench measures each slice alone in closed loop, its gm, the comparator's
+       threshold and the integration gain on the trim bench's own deck, and logs the model's
+       code, the ideal code and the transistor code of every seed. The model draws 20000
+       amplifiers from those block runs.
+     - goals model_draws and model_agreement, the model bench's log, and make model (run
+       model-16-a884450): a population ratio of 4.10, with CI's 16 seeds at the 12th
+       percentile of 16-seed sets. The stretch reason in signoff/pending gives these figures.
+   * - F12
+     - CI is over its aim before the rest of the specification is in.
+     - major
+     - Not mended yet: the logic bench, the flow and the logic fault are still to come.
+     - the README's table of bench wall times, and the item ci-time in signoff/pending
+   * - F13
+     - make trim printed the code as a decimal among eighteen figures.
+     - minor
+     - make trim prints the offset before and after trim, then FLP[7:0] in binary, FLP7 first,
+       and in hexadecimal, then the other figures.
+     - tests of the report in tests/test_trim.py, and run trim-tt-seed7-report (01001011, 0x4B)
+   * - F14
+     - The system bench's decision counts gated nothing, and a reset from trim would race the
+       edge that takes the last decision.
+     - major
+     - Rows system_wrong_decisions and system_late_decisions, and a reset that takes its trim
+       term from arm, half a trim-clock period after that edge. The system bench prints the
+       times of the last deciding edge, of DONE and of the reset.
+     - both rows in every CI run. Runs sys-tt, sys-sshot, sys-sscold and sys-ffcold: 0 and 0,
+       the last deciding edge at 1.725 ms, DONE at 1.775 ms and the reset at 1.800 ms.
+   * - F15
+     - No operating point gives a clocked comparator's offset.
+     - major
+     - gm2's part comes from a DC sweep of the trim deck in trim mode, and the latch's part from
+       a transient in the same include that ramps v(OUTP,OUTN) up and down in 5 mV steps,
+       taking the mean of the two flip points.
+     - the model bench's comparator_misses, the search decisions against the sign of
+       v(O1P,O1N) less the measured threshold beyond its resolution of 79 uV: 0 in all 16
+       seeds (run model-16-a884450)
+   * - F16
+     - A fault that moves the model and the transistors together is not caught by the model's
+       goals, and a trim rerun costs minutes.
+     - major
+     - The model also gives the ripple Vos Gm1/(2 fchop Cm) for the 2 mV trimmed offset that
+       vos_trimmed allows, with Gm1 and Cm from a short block run at the corner, held at
+       100 mV at ss_hot by the row ripple_model. The planted fault miller_units draws both
+       Miller capacitors with 2 units in place of 22.
+     - row ripple_model: 63.9 mV clean and 676 mV with the fault at ss_hot (runs rm-sshot and
+       rm-fault-sshot). The fault leaves every phase margin met (pm_diff 76.4 deg at ff_cold,
+       run stab-ff-miller), so only the model's figure catches it.

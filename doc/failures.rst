@@ -448,6 +448,76 @@ are the 41st and 58th edges after 1.78 ms), with the latch clock and reset at 0 
 set-reset inputs at 1.62 V throughout, so the cross-coupled output stage changed state with
 no input, on ideal supplies. After 1.9 ms the bench runs at the loose truncation tolerance, and a
 step across the edge landed in the latch's other state, as in section 7.6. trim_ctrl does not
-read the latch after DONE. Not mended: the tight tolerance on the latch or a latch reset from
-DONE would end it, and the item stays in signoff/pending.
+read the latch after DONE. Mended in section 8.1.
 
+
+8. Review of the closed corners
+===============================
+
+8.1 The latch was free outside the search
+-----------------------------------------
+
+The set-reset stage after the StrongARM was reset only by TEST or RST_N low, so after DONE it held
+its last decision with nothing but its own feedback, beside an amplifier chopping at 50 kHz, and
+at ss_cold the loose truncation tolerance let it change state (section 7.13). trim_ctrl now has
+an output arm, registered on the falling edge of the trim clock beside fire, that follows
+test and trim, and the latch reset is a kit NAND3 of TEST, RST_N and arm. The reset therefore
+lands half a trim-clock period after the rising edge on which trim_ctrl takes the 14th
+decision. In the trim search at tt, arm rose at 50 us, ahead of the first latch clock at 125 us,
+and fell at 1500.008 us, 25 us after the edge that took the last decision (run trim-tt-final).
+The system bench at ss_cold counted no late decision, and from 1.801 ms to 3.1 ms Q stayed within
+0.25 uV of VSS through 130 chopping edges (runs sys-sscold and sys-sscold-latch).
+
+8.2 The trim bench counted the reset as a late decision
+-------------------------------------------------------
+
+With the new reset, the first trim run at tt gave late_decisions = 1 in both seeds (run
+trim-tt-nocap). In seed 1 the last decision was 1, and the reset cleared Q at 1500.008 us, which
+the measurement took for a decision change 25 us after its edge. The trim and system benches now
+save the latch reset, and a fall of Q within 50 ns of a rise of the reset is not counted. A rise
+of Q is never excused, and a comparison taken while the reset is asserted counts as wrong. The
+same two seeds then gave 0 late decisions (run trim-tt-final).
+
+8.3 The hold capacitors were not needed
+---------------------------------------
+
+The 32 fF capacitors on Q and its complement had been added together with the tight truncation
+tolerance of section 7.5. With them removed, the search at tt for two seeds, at the search's own
+tolerance, changed Q and its complement only 3.1 ns after deciding edges and at the reset, and
+kept them within 28 mV of a rail otherwise. setb and resetb dipped at most 314 mV against a trip
+point near 0.6 V (runs trim-tt-nocap and trim-tt-nocap-latch). The searches at ff_cold, ss_cold
+and ss_hot without them gave no late decision either (runs trim-ffcold, trim-sscold and
+trim-sshot). The flips that they were added against were long time steps, not the circuit, and
+the tight tolerance alone ends them. The capacitors are removed from the latch.
+
+8.4 A regeneration inside one time step in the decision-path bench
+------------------------------------------------------------------
+
+The decision-path bench now runs one comparison before the reset, so that the reset has a state
+to clear. With the default truncation tolerance of 7, one 1.6 ns step took the whole
+regeneration, a comparison with OUTP 50 mV over OUTN went the wrong way, and Q jumped to 1.905 V
+on the precharge edge (run decop-tt-1). With trtol = 1 and trapezoidal integration at ff_cold
+the held StrongARM swapped sides within one 0.23 ns step as the trim clock began to fall,
+with its clock still high, and cleared Q before the reset (run decop-ff-wave). Gear integration,
+a reltol of 1e-4 or a 0.5 ns maximum step each held it. The bench runs with trtol = 1 and Gear
+integration, and its row decision_path_set_before_reset fails where the comparison never set Q.
+
+8.5 The model bench's first decks
+---------------------------------
+
+These failures were in the model bench, not in the circuit.
+
+1. Decks run by hand outside sign-off, without its .spiceinit (ngbehavior=hsa), read a slice
+   offset of 0.47 mV against 44 uV. With the sign-off settings the trim bench's offsets were
+   reproduced exactly.
+2. The latch transient stopped with a time step too small at 13 us, on the bias node. Behavioural
+   sources referred to vcmref1 drove the forced outputs. Plain sources replaced them in the
+   transient, and they stay only in the DC sweep of gm2.
+3. A 1 ns print step capped the time step of the latch transient, which took 479 s. It runs
+   with a 100 ns print step, 1 us clock cycles and 5 mV ramp steps in 44 s, which sets the latch
+   offset's resolution at 2.5 mV at OUT, or 29 uV at O1.
+4. The latch output rested at 0.9 V, the symmetric state of design review F6, in
+   the operating point of the latch transient. The bench drives the latch reset through the
+   operating point and releases it before the first clock edge.
+5. benches/model.py was found as the package model, because the trim bench puts benches/ first
+   on the path. The model package is imported first, and the tests load the bench by its path.
