@@ -264,7 +264,7 @@ section 4.
      - rows system_late_decisions and system_wrong_decisions at every corner, and the
        decision-path rows after DONE (decision_path_idd_done_clock_low and _high,
        decision_path_rail_done_clock_low and _high, decision_path_set_before_reset). Runs
-       sys-sscold-latch and trim-tt-nocap-latch.
+       sys-sscold-latch-arm and trim-tt-nocap-latch.
    * - F11
      - The cause of the offset ratio of about 3 against the stretch ratio of 4 was not traced.
      - major

@@ -466,7 +466,7 @@ lands half a trim-clock period after the rising edge on which trim_ctrl takes th
 decision. In the trim search at tt, arm rose at 50 us, ahead of the first latch clock at 125 us,
 and fell at 1500.008 us, 25 us after the edge that took the last decision (run trim-tt-final).
 The system bench at ss_cold counted no late decision, and from 1.801 ms to 3.1 ms Q stayed within
-0.25 uV of VSS through 130 chopping edges (runs sys-sscold and sys-sscold-latch).
+0.25 uV of VSS through 130 chopping edges (runs sys-sscold and sys-sscold-latch-arm).
 
 8.2 The trim bench counted the reset as a late decision
 -------------------------------------------------------
