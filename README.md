@@ -285,7 +285,7 @@ Each figure quoted in the project's documents comes from one of the runs in the 
 | decop-tt-1, decop-ff-wave, decop-final | decision_op at tt with the default truncation tolerance, at ff_cold with trapezoidal integration and waveforms saved, and the final deck at the four corners (789c7a4) | 2026-12-24 |
 | rm-sshot, rm-fault-sshot | `signoff sim -j 1 ... ripple_model --corner ss_hot` at commit d646b22, and in a copy with tests/faults/miller_units.patch applied | 2026-12-24 |
 | stab-ff-miller | `signoff sim -j 1 ... stab --corner ff_cold` at commit a99cdf2 with both Miller capacitors at MF = 2, gm1 extracted | 2026-12-24 |
-| trim-tt-seed7-report | `make trim SEED=7 CORNER=tt` at commit a99cdf2 with the report of d646b22, on the schematic | 2026-12-24 |
+| trim-tt-seed7-report | `make trim SEED=7 CORNER=tt` at commit a99cdf2 with the report of d646b22, on the schematic, and again with `make model N=20000` in the clone of ci-6a27d4b, where both printed the same figures | 2026-12-24 |
 | ci-9ec685a | `.ci/run` in a fresh clone of commit 9ec685a with an empty HOME, after the review's changes to comments, the trim-clock generator's form and its tests: exit 0 in 27.1 minutes (1628 s), every row value identical to ci-8995cb6, and late_decisions = 2 again in the system bench at ss_cold | 2026-12-24 |
 | ci-8995cb6 | `.ci/run` in a fresh clone of commit 8995cb6 with an empty HOME: `make test`, which runs `make layout`, `signoff run signoff/gm1.toml` and `signoff run signoff/hammer_slice.toml`, every bench at every corner with gm1 extracted, 16 seeds per corner in the trim bench | 2026-12-24 |
 | ci-0f17ae7 | `.ci/run` in a fresh clone of commit 0f17ae7 with an empty HOME: `make test`, which runs `make layout`, `signoff run signoff/gm1.toml` and `signoff run signoff/hammer_slice.toml`, every bench at every corner with gm1 extracted, 16 seeds per corner in the trim bench | 2026-12-23 |
