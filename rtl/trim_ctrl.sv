@@ -37,12 +37,26 @@ module trim_ctrl (
     DONE   = 2'd2
   } state_t;
 
-  state_t     state;
-  logic [4:0] step;
-  logic [7:0] code;
-  logic [7:0] en_next;
-  logic [7:0] flp_next;
-  logic       eq_next;
+  // Registers of the rising edge, cleared together by RST_N and, on the
+  // clock, by TEST low
+  typedef struct packed {
+    state_t     state;
+    logic [4:0] step;
+    logic [7:0] code;
+    logic [7:0] en;
+    logic [7:0] flp;
+    logic       trim;
+    logic       eq;
+    logic       reset;
+    logic       done;
+    logic       sdo;
+  } search_t;
+
+  // IDLE encodes as zero, so the cleared state is all zeros.
+  localparam search_t CLEAR = '0;
+
+  search_t    now;
+  search_t    next;
   logic       eq_held;
 
   // --------------------------------------------------------------------------
@@ -62,78 +76,69 @@ module trim_ctrl (
   logic [3:0] decided;
   logic [7:0] code_next;
 
-  assign decided   = step[4:1] - 4'd1;
-  assign code_next = (decision ^ decided[0]) ? code ^ group_mask(decided) : code;
+  assign decided   = now.step[4:1] - 4'd1;
+  assign code_next = (decision ^ decided[0]) ? now.code ^ group_mask(decided) : now.code;
 
   // --------------------------------------------------------------------------
-  // State and outputs
+  // Next state
   // --------------------------------------------------------------------------
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
-      state    <= IDLE;
-      step     <= 5'd0;
-      code     <= 8'h00;
-      en_next  <= 8'h00;
-      flp_next <= 8'h00;
-      trim     <= 1'b0;
-      eq_next  <= 1'b0;
-      reset    <= 1'b0;
-      done     <= 1'b0;
-      sdo      <= 1'b0;
-    end else if (!test) begin
-      state    <= IDLE;
-      step     <= 5'd0;
-      code     <= 8'h00;
-      en_next  <= 8'h00;
-      flp_next <= 8'h00;
-      trim     <= 1'b0;
-      eq_next  <= 1'b0;
-      reset    <= 1'b0;
-      done     <= 1'b0;
-      sdo      <= 1'b0;
-    end else begin
-      case (state)
-        IDLE: begin
-          state    <= SEARCH;
-          step     <= 5'd0;
-          en_next  <= group_mask(4'd0);
-          flp_next <= code;
-          trim     <= 1'b1;
-          eq_next  <= 1'b1;
-        end
+  always_comb begin
+    next = now;
+    case (now.state)
+      IDLE: begin
+        next.state = SEARCH;
+        next.step  = 5'd0;
+        next.en    = group_mask(4'd0);
+        next.flp   = now.code;
+        next.trim  = 1'b1;
+        next.eq    = 1'b1;
+      end
 
-        SEARCH: begin
-          step     <= step + 5'd1;
-          if (!step[0] && step != 5'd0)
-            code     <= code_next;
-          eq_next  <= step[0];
-          if (step[0] && step != LAST_STEP - 5'd1) begin
-            en_next  <= group_mask(step[4:1] + 4'd1);
-            flp_next <= code;
-          end
-          if (step == LAST_STEP) begin
-            state    <= DONE;
-            code     <= code_next;
-            en_next  <= 8'hff;
-            flp_next <= code_next;
-            trim     <= 1'b0;
-            eq_next  <= 1'b0;
-            reset    <= 1'b1;
-            done     <= 1'b1;
-            sdo      <= code_next[7];
-          end
+      SEARCH: begin
+        next.step = now.step + 5'd1;
+        if (!now.step[0] && now.step != 5'd0)
+          next.code = code_next;
+        next.eq = now.step[0];
+        if (now.step[0] && now.step != LAST_STEP - 5'd1) begin
+          next.en  = group_mask(now.step[4:1] + 4'd1);
+          next.flp = now.code;
         end
-
-        DONE: begin
-          code     <= {code[6:0], code[7]};
-          reset    <= 1'b0;
-          sdo      <= code[6];
+        if (now.step == LAST_STEP) begin
+          next.state = DONE;
+          next.code  = code_next;
+          next.en    = 8'hff;
+          next.flp   = code_next;
+          next.trim  = 1'b0;
+          next.eq    = 1'b0;
+          next.reset = 1'b1;
+          next.done  = 1'b1;
+          next.sdo   = code_next[7];
         end
+      end
 
-        default: state <= IDLE;
-      endcase
-    end
+      DONE: begin
+        next.code  = {now.code[6:0], now.code[7]};
+        next.reset = 1'b0;
+        next.sdo   = now.code[6];
+      end
+
+      default: next.state = IDLE;
+    endcase
   end
+
+  // TEST low clears on the clock edge only. An asynchronous clear from TEST
+  // would let a glitch on the tester's pin end a search between edges.
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n)
+      now <= CLEAR;
+    else
+      now <= test ? next : CLEAR;
+  end
+
+  assign trim  = now.trim;
+  assign reset = now.reset;
+  assign done  = now.done;
+  assign sdo   = now.sdo;
 
   // --------------------------------------------------------------------------
   // Analog outputs, comparator clock enable and latch arm
@@ -156,14 +161,14 @@ module trim_ctrl (
       fire    <= 1'b0;
       arm     <= 1'b0;
     end else begin
-      en      <= en_next;
-      flp     <= flp_next;
-      eq_held <= eq_next;
-      fire    <= test && trim && !eq_next;
-      arm     <= test && trim;
+      en      <= now.en;
+      flp     <= now.flp;
+      eq_held <= now.eq;
+      fire    <= test && now.trim && !now.eq;
+      arm     <= test && now.trim;
     end
   end
 
-  assign eq = eq_next && eq_held;
+  assign eq = now.eq && eq_held;
 
 endmodule
