@@ -23,7 +23,7 @@ VDD        ?= 1.8
 TEMP       ?= 27
 SEED       ?= 7
 
-.PHONY: all netlist tb trim mc test pytest signoff clean
+.PHONY: all netlist tb trim mc logic test pytest signoff clean
 all: netlist cosim
 
 $(SPICEINIT):
@@ -98,6 +98,16 @@ trim: netlist cosim $(SPICEINIT)
 	SIGNOFF_DIR=$(abspath $(TRIM_RUN)) SIGNOFF_HEADER=$(abspath $(TRIM_RUN))/header.spice \
 	  SIGNOFF_NETLIST=$(abspath $(TRIM_RUN))/cells.spice SIGNOFF_VDD=$(VDD) SIGNOFF_TEMP=$(TEMP) \
 	  SPICE_USERINIT_DIR=$(abspath $(dir $(SPICEINIT))) $(PYTHON) benches/trim.py --report
+
+# ----------------------------------------------------------------------------
+# Trim logic testbench
+# ----------------------------------------------------------------------------
+# Icarus runs trim_ctrl inside a Verilog netlist of its kit cells, written
+# from spice/hammer_slice.spice, and prints the sign-off figures.
+LOGIC_RUN  := $(BUILD)/logic
+
+logic:
+	$(PYTHON) benches/logic.py --folder $(LOGIC_RUN) --report
 
 # ----------------------------------------------------------------------------
 # Offset table over seeds, supply and temperature
