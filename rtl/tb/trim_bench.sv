@@ -110,8 +110,8 @@ module trim_bench;
     return text;
   endfunction
 
-  // Reduction in place of $isunknown, which Icarus 13 evaluates wrongly in
-  // automatic subroutines
+  // A reduction stands in for $isunknown, which returned X for known inputs
+  // after its first call in an automatic function under Icarus 13.
   function automatic bit is_unknown(input logic [31:0] value);
     return (^value) === 1'bx;
   endfunction
