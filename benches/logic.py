@@ -29,7 +29,7 @@ DEFINES      = ["-DFUNCTIONAL", "-DUSE_POWER_PINS", "-DUNIT_DELAY=#1"]
 # Icarus widens the sensitivity of always_comb blocks that select bits of a
 # struct or a vector, and says so. That is harmless for a block whose result
 # depends only on its inputs; any other "sorry" is a construct it left out.
-HARMLESS     = re.compile(r"sorry: constant selects in always_\* processes are not fully supported")
+HARMLESS     = re.compile(r"sorry: constant selects in always_\* processes are not (fully|currently) supported")
 
 
 class LogicError(Exception):

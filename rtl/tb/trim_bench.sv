@@ -342,12 +342,14 @@ module trim_bench;
     logic [7:0]  read_code;
     logic [7:0]  members;
     bit          interrupt;
+    bit          ended;
 
     reference_search();
+    ended     = 1'b0;
     firings   = 0;
     read_code = 8'hxx;
 
-    for (int edge_index = 1; edge_index <= LAST_EDGE; edge_index++) begin
+    for (int edge_index = 1; edge_index <= LAST_EDGE && !ended; edge_index++) begin
       edge_number = edge_index;
       interrupt   = interruption != RUN_THROUGH && edge_index == at_edge;
 
@@ -402,39 +404,43 @@ module trim_bench;
       if (interrupt && in_high_phase) begin
         #(HALF_PERIOD / 2 - SETTLE);
         interrupt_search(interruption);
-        if (interruption != STOP_CLOCK)
-          return;
-        #(HALF_PERIOD / 2);
+        ended = interruption != STOP_CLOCK;
+        if (!ended)
+          #(HALF_PERIOD / 2);
       end else begin
         #(HALF_PERIOD - SETTLE);
       end
 
-      trim_clk = 1'b0;
-      #(SETTLE);
+      if (!ended) begin
+        trim_clk = 1'b0;
+        #(SETTLE);
 
-      // After DONE the code stays on the slices, every one enabled.
-      if (edge_index >= DONE_EDGE) begin
-        expect_bits($sformatf("slice enables after edge %0d", edge_index), enable, 8'hff, 8);
-        expect_bits($sformatf("slice flips after edge %0d", edge_index), flip, reference_code, 8);
-        expect_bits($sformatf("reset after the fall of edge %0d", edge_index), dut.reset,
-                    edge_index == DONE_EDGE, 1);
-        expect_bits($sformatf("latch reset and decision after edge %0d", edge_index),
-                    {dut.latch_rst, dut.decision}, 2'b10, 2);
-      end
+        // After DONE the code stays on the slices, every one enabled.
+        if (edge_index >= DONE_EDGE) begin
+          expect_bits($sformatf("slice enables after edge %0d", edge_index), enable, 8'hff, 8);
+          expect_bits($sformatf("slice flips after edge %0d", edge_index), flip, reference_code, 8);
+          expect_bits($sformatf("reset after the fall of edge %0d", edge_index), dut.reset,
+                      edge_index == DONE_EDGE, 1);
+          expect_bits($sformatf("latch reset and decision after edge %0d", edge_index),
+                      {dut.latch_rst, dut.decision}, 2'b10, 2);
+        end
 
-      if (interrupt && !in_high_phase) begin
-        #(HALF_PERIOD / 2 - SETTLE);
-        interrupt_search(interruption);
-        if (interruption != STOP_CLOCK)
-          return;
-        #(HALF_PERIOD / 2);
-      end else begin
-        #(HALF_PERIOD - SETTLE);
+        if (interrupt && !in_high_phase) begin
+          #(HALF_PERIOD / 2 - SETTLE);
+          interrupt_search(interruption);
+          ended = interruption != STOP_CLOCK;
+          if (!ended)
+            #(HALF_PERIOD / 2);
+        end else begin
+          #(HALF_PERIOD - SETTLE);
+        end
       end
     end
 
-    expect_bits("code read on SDO", read_code, reference_code, 8);
-    expect_bits("latch firings in the search", firings, COMPARISONS, 8);
+    if (!ended) begin
+      expect_bits("code read on SDO", read_code, reference_code, 8);
+      expect_bits("latch firings in the search", firings, COMPARISONS, 8);
+    end
   endtask
 
   task automatic interrupt_search(input int interruption);
@@ -496,26 +502,26 @@ module trim_bench;
 
     if (interruption == STOP_CLOCK) begin
       finish_part();
-      return;
-    end
-
-    // Rest of the interrupted cycle
-    #(HALF_PERIOD / 2);
-    if (in_high_phase) begin
-      trim_clk = 1'b0;
-      #(HALF_PERIOD);
-    end
-
-    where = {where, ", fresh search"};
-    if (interruption == DROP_TEST) begin
-      clock_normal(2);
-      trim_part();
     end else begin
-      clock_reset(2);
-      rst_n = 1'b1;
-      #(HALF_PERIOD);
-      run_search(RUN_THROUGH, 0, 1'b0);
-      finish_part();
+      // Rest of the interrupted cycle
+      #(HALF_PERIOD / 2);
+      if (in_high_phase) begin
+        trim_clk = 1'b0;
+        #(HALF_PERIOD);
+      end
+
+      if (interruption == DROP_TEST) begin
+        clock_normal(2);
+        where = {where, ", fresh search"};
+        trim_part();
+      end else begin
+        clock_reset(2);
+        rst_n = 1'b1;
+        #(HALF_PERIOD);
+        where = {where, ", fresh search"};
+        run_search(RUN_THROUGH, 0, 1'b0);
+        finish_part();
+      end
     end
   endtask
 
