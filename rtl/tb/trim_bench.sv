@@ -160,9 +160,10 @@ module trim_bench;
   // Reference search
   // --------------------------------------------------------------------------
   // Single slices, then pairs, then quads. Groups are numbered from 1 within a
-  // stage, and an odd group is flipped when its offset is positive, an even
-  // one when it is negative. A decision of 0 leaves v(O1P,O1N) at or below the
-  // threshold, which a positive offset gives.
+  // stage, and an odd group is flipped when the comparator reads its offset as
+  // positive, an even one when it reads it as negative. The comparator reads
+  // the sign of v(O1P,O1N), and the first stage inverts, so a decision of 1
+  // comes from a negative offset at the gm1 input.
   logic [7:0] reference_enable   [COMPARISONS];
   logic [7:0] reference_flip     [COMPARISONS];
   logic       reference_decision [COMPARISONS];
@@ -182,7 +183,7 @@ module trim_bench;
         reference_enable[comparison]   = members;
         reference_flip[comparison]     = code;
         reference_decision[comparison] = taken;
-        if ((group % 2 == 1) ? (taken == 1'b0) : (taken == 1'b1))
+        if ((group % 2 == 1) ? (taken == 1'b1) : (taken == 1'b0))
           code ^= members;
         comparison++;
       end
