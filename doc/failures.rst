@@ -521,3 +521,22 @@ These failures were in the model bench, not in the circuit.
    operating point and releases it before the first clock edge.
 5. benches/model.py was found as the package model, because the trim bench puts benches/ first
    on the path. The model package is imported first, and the tests load the bench by its path.
+
+9. Logic bench and flow
+=======================
+
+9.1 The reference search read the flip rule against the input-referred offset
+-----------------------------------------------------------------------------
+
+The first reference of the logic testbench flipped an odd group when the group's offset at the
+gm1 input was positive. trim_ctrl flips an odd group on a decision of 1, which the latch gives
+when v(O1P,O1N) lies above its threshold, and the first stage inverts, so the bench counted 3897
+failures on the clean logic: every code was the complement of the reference's (10010110 against
+01101001 with every offset at zero). The rule of the source paper, "A Chopper Instrumentation
+Amplifier with Amplifier Slicing Technique for Offset Reduction", section III, acts on the
+polarity that the comparator reports, and the model states it the same way. Both readings leave
+neighbouring groups opposite in sign, and for the same slice offsets the second gives the
+complement code and the same trimmed offset with its sign reversed. The logic is kept, and the
+reference states the rule at O1: an odd group is flipped when the comparator reads its offset as
+positive. The clean logic then gives 0 failures, the planted pair-order fault 2971, and a logic
+with the opposite flip rule 3897 (run logic-b91699a).
