@@ -67,6 +67,19 @@ layout-png: layout
 	$(or $(PYTHON_EXE),$(PYTHON)) layout/gm1_png.py
 
 # ----------------------------------------------------------------------------
+# Place and route of the trim logic
+# ----------------------------------------------------------------------------
+FLOW_DIR   ?= $(BUILD)/flow
+
+.PHONY: flow flow-png
+flow:
+	flow/flow.sh $(FLOW_DIR)
+	$(PYTHON) benches/flow.py --reports $(FLOW_DIR)
+
+flow-png:
+	$(or $(PYTHON_EXE),$(PYTHON)) flow/trim_ctrl_png.py $(FLOW_DIR)/results/sky130hd/trim_ctrl/base/6_final.gds
+
+# ----------------------------------------------------------------------------
 # Closed-loop testbench at one condition
 # ----------------------------------------------------------------------------
 TB_RUN := $(BUILD)/tb/$(CORNER)_$(VDD)V_$(TEMP)C
