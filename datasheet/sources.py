@@ -1,0 +1,107 @@
+# ============================================================================
+# sources.py  readers of a sign-off run folder
+# ============================================================================
+import csv
+import json
+import math
+import re
+from pathlib import Path
+
+
+class SourceError(Exception):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Tables and reports
+# ----------------------------------------------------------------------------
+VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
+
+
+def read_values(path):
+    """Rows of a values.csv as (row, where, value, unit, netlist)."""
+    path = Path(path)
+    if not path.is_file():
+        raise SourceError(f"{path}: no such file")
+    with path.open(newline="") as handle:
+        lines = list(csv.reader(handle))
+    if not lines or lines[0] != VALUES_HEADER:
+        raise SourceError(f"{path}: the first line is not {','.join(VALUES_HEADER)}")
+    rows = []
+    for number, fields in enumerate(lines[1:], 2):
+        if not fields:
+            continue
+        if len(fields) != len(VALUES_HEADER) or not fields[0] or not fields[1]:
+            raise SourceError(f"{path}:{number}: not a row of {len(VALUES_HEADER)} fields: {','.join(fields)[:60]!r}")
+        try:
+            value = float(fields[2])
+        except ValueError:
+            raise SourceError(f"{path}:{number}: value {fields[2]!r} is not a number") from None
+        if not math.isfinite(value):
+            raise SourceError(f"{path}:{number}: value {fields[2]!r} is not finite")
+        rows.append((fields[0], fields[1], value, fields[3], fields[4]))
+    if not rows:
+        raise SourceError(f"{path}: no rows")
+    return rows
+
+
+def read_report(path):
+    path = Path(path)
+    if not path.is_file():
+        raise SourceError(f"{path}: no such file")
+    try:
+        report = json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise SourceError(f"{path}: not JSON ({error})") from None
+    for key in ("verdict", "figures", "checks"):
+        if key not in report:
+            raise SourceError(f"{path}: no {key}")
+    return report
+
+
+def read_printed(path, names=()):
+    """The name = value lines among a log's lines, which must hold every name asked for."""
+    path = Path(path)
+    if not path.is_file():
+        raise SourceError(f"{path}: no such file")
+    found = {}
+    for line in path.read_text(errors="replace").splitlines():
+        match = re.fullmatch(r"\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*", line)
+        if match:
+            try:
+                found[match.group(1)] = float(match.group(2))
+            except ValueError:
+                raise SourceError(f"{path}: {line.strip()[:60]!r} is not a number") from None
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise SourceError(f"{path}: no {', '.join(missing)}")
+    return found
+
+
+# ----------------------------------------------------------------------------
+# Views and conditions
+# ----------------------------------------------------------------------------
+
+def netlist_view(path):
+    """How a run's cells hold gm1: extracted, from its schematic, or not at all."""
+    path = Path(path)
+    if not path.is_file():
+        raise SourceError(f"{path}: no such file")
+    lines = path.read_text(errors="replace").splitlines()
+    for index, line in enumerate(lines):
+        if re.match(r"\.subckt\s+gm1\s", line, re.IGNORECASE):
+            label = lines[index - 1] if index else ""
+            return "gm1 extracted" if "extracted" in label.lower() else "schematic"
+    return "schematic, without gm1"
+
+
+def run_condition(path):
+    """Process, supply and temperature from a deck's title line."""
+    path = Path(path)
+    if not path.is_file():
+        raise SourceError(f"{path}: no such file")
+    first = path.read_text(errors="replace").split("\n", 1)[0]
+    match = re.fullmatch(r"\* run at (\w+), ([-0-9.]+) V, ([-0-9.]+) C(, res \w+, cap \w+)?\s*", first)
+    if not match:
+        raise SourceError(f"{path}: the title line {first[:60]!r} gives no condition")
+    return f"{match.group(1)}, {match.group(2)} V, {match.group(3)} C"
