@@ -146,3 +146,41 @@ TABLE      ?= model/tables/tt.txt
 model:
 	@test -f $(TABLE) || { echo "model table $(TABLE) is missing, collect it with python3 -m model.collect"; exit 1; }
 	$(PYTHON) -m model --table $(TABLE) --draws $(N)
+
+# ----------------------------------------------------------------------------
+# Datasheet and distortion
+# ----------------------------------------------------------------------------
+# Outside make test. The datasheet's tables and plots come from a sign-off
+# folder that holds hammer_slice/ and gm1/, and name the run that made it.
+# matplotlib is installed into build/venv for this target alone.
+SIGNOFF_DIR ?= $(BUILD)/signoff
+RUN_NAME    ?=
+VENV        := $(BUILD)/venv
+DATASHEET   := doc/datasheet
+SHEET_JOBS  ?= 3
+
+.PHONY: datasheet distortion
+datasheet: $(SPICEINIT)
+	@test -n "$(RUN_NAME)" || { echo "make datasheet: name the run that made $(SIGNOFF_DIR), as in RUN_NAME=ci-6a27d4b"; exit 1; }
+	@test -d $(SIGNOFF_DIR)/hammer_slice -a -d $(SIGNOFF_DIR)/gm1 || \
+	  { echo "make datasheet: $(SIGNOFF_DIR) holds no hammer_slice/ and gm1/ of a sign-off run"; exit 1; }
+	@test -x $(VENV)/bin/python || $(PYTHON) -m venv $(VENV)
+	@$(VENV)/bin/python -c 'import numpy, matplotlib' 2>/dev/null || \
+	  $(VENV)/bin/python -m pip install -q --disable-pip-version-check numpy matplotlib
+	$(VENV)/bin/python -m datasheet --signoff $(SIGNOFF_DIR) --run $(RUN_NAME) --out $(DATASHEET) \
+	  --work $(BUILD)/datasheet --spiceinit $(dir $(SPICEINIT)) --jobs $(SHEET_JOBS)
+
+# The runs go through signoff sim, which extracts gm1 and builds each deck as
+# sign-off does, three at a time. A failed case stands in the table as failed
+# and makes the target fail.
+DIST_JOBS   ?= 3
+DIST_COMMIT  = $(shell git rev-parse --short HEAD)
+DIST_RUN    ?= distortion-$(DIST_COMMIT)
+DIST_DIR    := $(BUILD)/signoff/distortion.sim.distortion/spec/distortion
+
+distortion: netlist cosim layout
+	PATH=$(abspath $(VENV))/bin:$$PATH signoff sim -j $(DIST_JOBS) benches/distortion.toml distortion \
+	  --at fsig=500,2000; status=$$?; \
+	  $(PYTHON) benches/distortion.py table $(DIST_DIR) --run $(DIST_RUN) --date $$(date +%F) \
+	    --commit $(DIST_COMMIT) --out $(DATASHEET)/distortion.rst || status=1; \
+	  exit $$status
