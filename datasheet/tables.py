@@ -136,6 +136,21 @@ class Run:
                     return "pending" if item.get("pending") else "missed"
         return ""
 
+    def stretch_status(self, spec):
+        """signoff's status of a stretch row, from its table, where rows go by their description."""
+        table = self.main / "spec/table.md"
+        if not table.is_file():
+            raise SourceError(f"{table}: no such file")
+        for line in table.read_text().splitlines():
+            cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
+            if len(cells) == 8 and cells[0] == spec.get("about"):
+                if cells[7].startswith("met"):
+                    return "stretch, met"
+                if cells[7].startswith("measured"):
+                    return "reported"
+                return f"stretch, {cells[7]}"
+        raise SourceError(f"{table}: no row of {spec['name']}")
+
     def bench_folders(self, bench):
         folder = self.main / "spec" / bench
         found = sorted(path for path in folder.iterdir() if path.is_dir()) if folder.is_dir() else []
@@ -163,10 +178,13 @@ class Run:
 # unit. A row without a limit names the direction in which it is worse.
 
 class Row:
-    def __init__(self, label, kind, name, unit, scale=1.0, digits=3, worse=None, view=None, low=None, high=None):
+    def __init__(self, label, kind, name, unit, scale=1.0, digits=3, worse=None, view=None, low=None, high=None,
+                 limit_unit=None, limit_scale=None):
         self.label, self.kind, self.name = label, kind, name
         self.unit, self.scale, self.digits = unit, scale, digits
         self.worse, self.view, self.low, self.high = worse, view, low, high
+        self.limit_unit = unit if limit_unit is None else limit_unit
+        self.limit_scale = scale if limit_scale is None else limit_scale
 
 
 CHARACTERISTICS = (
@@ -195,7 +213,8 @@ CHARACTERISTICS = (
         Row("Output common mode minus VDD/2, 200 us after the supply ramp", "spec", "startup_cm", "mV", 1e3, 2),
         Row("Output ripple at fchop after DONE, found code", "spec", "function_ripple", "mV", 1e3, 2),
         Row("Output ripple at fchop, 200 us after the supply ramp", "spec", "startup_ripple", "mV", 1e3, 3),
-        Row("Differential output over one chopping period, same instant", "spec", "startup_diff", "uV", 1e6, 1),
+        Row("Differential output over one chopping period, same instant", "spec", "startup_diff", "uV", 1e6, 2,
+            limit_unit="mV", limit_scale=1e3),
     )),
     ("Decision path", (
         Row("Wrong decisions of the trim search, 16 seeds", "spec", "trim_wrong_decisions", "", 1.0, 0),
@@ -206,10 +225,14 @@ CHARACTERISTICS = (
         Row("Decision path current, TEST low, trim clock high", "spec", "decision_path_idd_clock_high", "nA", 1e9, 2),
         Row("Decision path current after DONE, trim clock low", "spec", "decision_path_idd_done_clock_low", "nA", 1e9, 2),
         Row("Decision path current after DONE, trim clock high", "spec", "decision_path_idd_done_clock_high", "nA", 1e9, 2),
-        Row("Largest node distance from its rail, TEST low, clock low", "spec", "decision_path_rail_clock_low", "uV", 1e6, 3),
-        Row("Largest node distance from its rail, TEST low, clock high", "spec", "decision_path_rail_clock_high", "uV", 1e6, 3),
-        Row("Largest node distance from its rail after DONE, clock low", "spec", "decision_path_rail_done_clock_low", "uV", 1e6, 3),
-        Row("Largest node distance from its rail after DONE, clock high", "spec", "decision_path_rail_done_clock_high", "uV", 1e6, 3),
+        Row("Largest node distance from its rail, TEST low, clock low", "spec", "decision_path_rail_clock_low", "uV", 1e6, 3,
+            limit_unit="mV", limit_scale=1e3),
+        Row("Largest node distance from its rail, TEST low, clock high", "spec", "decision_path_rail_clock_high", "uV", 1e6, 3,
+            limit_unit="mV", limit_scale=1e3),
+        Row("Largest node distance from its rail after DONE, clock low", "spec", "decision_path_rail_done_clock_low", "uV", 1e6, 3,
+            limit_unit="mV", limit_scale=1e3),
+        Row("Largest node distance from its rail after DONE, clock high", "spec", "decision_path_rail_done_clock_high", "uV", 1e6, 3,
+            limit_unit="mV", limit_scale=1e3),
         Row("Latch output after one comparison, before arm falls", "spec", "decision_path_set_before_reset", "V", 1.0, 2),
     )),
     ("Headroom and model", (
@@ -270,7 +293,7 @@ def resolve(run, row, specs, goals):
         if low is None and high is None:
             low, high = spec.get("min"), spec.get("max")
         bench = spec["figure"].split(".")[0]
-        status = run.status(row.name) or ("stretch" if spec.get("stretch") else "")
+        status = run.status(row.name) or (run.stretch_status(spec) if spec.get("stretch") else "")
     elif row.kind == "rms":
         values = []
         for corner in CORNERS:
@@ -285,7 +308,9 @@ def resolve(run, row, specs, goals):
             low = min(goals[f"offset_ratio_{corner}"]["min"] for corner in CORNERS)
             status = "met" if all(run.status(f"offset_ratio_{corner}") == "met" for corner in CORNERS) else "missed"
         else:
-            status = "stretch"
+            # signoff prints this ratio without a bound, so the stretch row is judged here.
+            least = min(value for _, value in values)
+            status = "stretch, met" if least >= low else "stretch, missed"
         bench = "trim"
     else:
         goal = goals.get(row.name)
@@ -302,7 +327,7 @@ def characteristic(run, row, specs, goals):
     values, low, high, bench, status = resolve(run, row, specs, goals)
     if not values:
         if row.name in LATE_ROWS:
-            return [row.label, limit_text(low, high, row.unit, row.scale, row.digits), NOT_IN_RUN, NOT_IN_RUN, "",
+            return [row.label, limit_text(low, high, row.limit_unit, row.limit_scale, row.digits), NOT_IN_RUN, NOT_IN_RUN, "",
                     "", run.name, status or "not run"]
         raise SourceError(f"the run holds no value of row {row.name}")
     worse = row.worse
@@ -311,7 +336,7 @@ def characteristic(run, row, specs, goals):
     typical_text = number(worst(typical, low, high, worse)[1] * row.scale, row.digits) if typical else "-"
     view = (row.view or "{view}").format(view=view_of(run, bench))
     unit = f" {row.unit}" if row.unit else ""
-    return [row.label, limit_text(low, high, row.unit, row.scale, row.digits), typical_text + unit if typical else "-",
+    return [row.label, limit_text(low, high, row.limit_unit, row.limit_scale, row.digits), typical_text + unit if typical else "-",
             number(value * row.scale, row.digits) + unit, place(where), view, run.name, status]
 
 

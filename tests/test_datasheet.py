@@ -288,3 +288,33 @@ def test_deck_with_two_control_blocks_fails(tmp_path):
     (stab / "cells.spice").write_text(EXTRACTED)
     with pytest.raises(SourceError, match="not one .control"):
         ac.make_deck(stab, tmp_path / "ac")
+
+
+def test_stretch_rows_take_signoff_table_status(tmp_path):
+    run = make_run(tmp_path)
+    about = "stretch goal for the input-referred noise"
+    (tmp_path / "hammer_slice/spec/table.md").write_text(
+        "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |\n|---|---|---|---|---|---|---|---|\n"
+        f"| {about} | at most 3e-08 | 2.9201e-08 | V/rtHz | ss_hot | 2.9201e-08 | 2.9201e-08 | met on the schematic (stretch) |\n")
+    specs = {"noise_stretch": {"name": "noise_stretch", "figure": "noise.vn_50k", "max": 30e-9, "stretch": True,
+                               "about": about}}
+    values = tmp_path / "values.csv"
+    values.write_text(VALUES.read_text() + "noise_stretch,ss_hot,2.92012e-08,V/rtHz,schematic\n")
+    run.values = sources.read_values(values)
+    line = tables.characteristic(run, tables.Row("Noise", "spec", "noise_stretch", "nV/rtHz", 1e9, 1), specs, {})
+    assert line[3] == "29.2 nV/rtHz" and line[-1] == "stretch, met"
+    specs["noise_stretch"]["about"] = "a row that the table does not hold"
+    with pytest.raises(SourceError, match="no row of noise_stretch"):
+        tables.characteristic(run, tables.Row("Noise", "spec", "noise_stretch", "nV/rtHz", 1e9, 1), specs, {})
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_offset_ratio_stretch_is_judged_on_the_least_corner(tmp_path, order):
+    run = make_run(tmp_path)
+    ratios = [("tt", 4.2), ("ss_hot", 3.9), ("ss_cold", 4.1), ("ff_cold", 4.3)][::order]
+    run.report["figures"].update({f"offset_ratio_{corner}": value for corner, value in ratios})
+    goals = {f"offset_ratio_{corner}": {"figure": f"offset_ratio_{corner}", "min": 2.5} for corner in tables.CORNERS}
+    row = tables.Row("Ratio", "goal", "offset_ratio", "", digits=2, low=tables.STRETCH_RATIO)
+    line = tables.characteristic(run, row, LIMITS, goals)
+    assert line[2:5] == ["4.20", "3.90", "ss_hot"]
+    assert line[-1] == "stretch, missed"

@@ -248,6 +248,8 @@ the pending list.
 | `make model N=20000` | the error and noise model on the block runs of model/tables/tt.txt (TABLE= another): population ratio, sets of 16 seeds, worst trimmed offset, ripple, noise and the codes of the table's seeds |
 | `make mc` | the production trim of seeds 1 to 16 at tt, ss and ff, each code found at 27 C and 1.8 V; prints the untrimmed and trimmed offset table at 1.62, 1.8 and 1.98 V and -40, 27 and 125 C |
 | `make test` | builds netlists and the cosimulation library, runs the project's tests and `signoff run signoff/hammer_slice.toml`, and prints signoff/pending |
+| `make datasheet RUN_NAME=NAME` | rebuilds the tables and plots of doc/datasheet.rst from the sign-off folder SIGNOFF_DIR (build/signoff, holding hammer_slice/ and gm1/) of the run NAME, with a short .ac sweep of the static loop on that run's stab decks |
+| `make distortion` | closed loop with 2 mV at 500 Hz and 2 kHz at the four corners, gm1 extracted, through `signoff sim` of benches/distortion.toml; writes the THD table doc/datasheet/distortion.rst |
 
 `make trim` also takes `VDD` and `TEMP`, at which the offsets are read after the trim at 27 C
 and 1.8 V. On seed 7 at tt (run trim-tt-seed7-report, schematic) it prints:
