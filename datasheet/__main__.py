@@ -24,6 +24,8 @@ def main(argv):
             raise SourceError("the run has no name")
         if not (arguments.spiceinit / ".spiceinit").is_file():
             raise SourceError(f"{arguments.spiceinit / '.spiceinit'}: no such file")
+        if not (tables.ROOT / "layout/gm1.png").is_file():
+            raise SourceError("layout/gm1.png is missing, make layout-png draws it")
         if not (arguments.out / "distortion.rst").is_file():
             raise SourceError(f"{arguments.out / 'distortion.rst'} is missing, make distortion writes it")
 

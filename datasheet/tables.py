@@ -188,14 +188,14 @@ class Row:
 
 
 CHARACTERISTICS = (
-    ("Offset and trim", (
+    ("The offset rows, over 16 seeds at every corner, are given first.", (
         Row("Offset ratio, untrimmed to trimmed RMS, 16 seeds", "goal", "offset_ratio", "", digits=2),
         Row("Worst trimmed first-stage offset, 16 seeds", "spec", "vos_trimmed", "uV", 1e6, 1),
         Row("Untrimmed first-stage offset, RMS of 16 seeds", "rms", "vos_untrimmed_ms", "uV", 1e6, 1, worse="high"),
         Row("Trimmed first-stage offset, RMS of 16 seeds", "rms", "vos_trimmed_ms", "uV", 1e6, 1, worse="high"),
         Row("Output ripple at fchop, worst of 16 trimmed seeds", "spec", "ripple", "mV", 1e3, 2),
     )),
-    ("Closed loop", (
+    ("The closed-loop rows follow, with the choppers static for the phase margins.", (
         Row("Closed-loop gain at 500 Hz", "spec", "gain", "dB", 1.0, 3),
         Row("Phase margin, differential loop", "spec", "pm_diff", "deg", 1.0, 1),
         Row("Phase margin, cmfb1, eight slices", "spec", "pm_cm1", "deg", 1.0, 1),
@@ -207,7 +207,7 @@ CHARACTERISTICS = (
             view="{view}, .noise estimate with the choppers static"),
         Row("Supply current", "spec", "idd", "uA", 1e6, 2),
     )),
-    ("Whole circuit from power-up", (
+    ("The next rows come from the whole circuit, from power-up through its own trim to closed loop.", (
         Row("Gain at 500 Hz after power-up and the on-chip trim, tt", "spec", "function_tt", "dB", 1.0, 3),
         Row("Gain at 500 Hz after power-up and the on-chip trim", "spec", "function", "dB", 1.0, 3),
         Row("Output common mode minus VDD/2, 200 us after the supply ramp", "spec", "startup_cm", "mV", 1e3, 2),
@@ -216,7 +216,7 @@ CHARACTERISTICS = (
         Row("Differential output over one chopping period, same instant", "spec", "startup_diff", "uV", 1e6, 2,
             limit_unit="mV", limit_scale=1e3),
     )),
-    ("Decision path", (
+    ("The rows of the decision path hold the trim search and the comparator at rest.", (
         Row("Wrong decisions of the trim search, 16 seeds", "spec", "trim_wrong_decisions", "", 1.0, 0),
         Row("Late decisions of the trim search, 16 seeds", "spec", "trim_late_decisions", "", 1.0, 0),
         Row("Wrong decisions, power-up to closed loop", "spec", "system_wrong_decisions", "", 1.0, 0),
@@ -235,7 +235,7 @@ CHARACTERISTICS = (
             limit_unit="mV", limit_scale=1e3),
         Row("Latch output after one comparison, before arm falls", "spec", "decision_path_set_before_reset", "V", 1.0, 2),
     )),
-    ("Headroom and model", (
+    ("Headroom of the slice devices and the model's own rows are given next.", (
         Row("Least vds over max(vdsat, 4 kT/q), slice devices", "spec", "headroom", "mV", 1.0, 1),
         Row("The same at ff, 1.62 V, 125 C", "spec", "headroom_fast_hot", "mV", 1.0, 2),
         Row("Model ripple of a 2 mV trimmed offset, block runs", "spec", "ripple_model", "mV", 1e3, 1,
@@ -245,7 +245,7 @@ CHARACTERISTICS = (
         Row("Untrimmed mean square, model bench against trim bench", "goal", "model_draws", "%", 100.0, 4,
             view="{view}"),
     )),
-    ("Stretch rows", (
+    ("The stretch rows of the specification are printed and gate nothing.", (
         Row("Offset ratio, stretch", "goal", "offset_ratio", "", digits=2, low=STRETCH_RATIO),
         Row("Input noise at 50 kHz, stretch", "spec", "noise_stretch", "nV/rtHz", 1e9, 1,
             view="{view}, .noise estimate with the choppers static"),
@@ -366,8 +366,8 @@ def generated(run, what):
 
 def characteristics_rst(run, specs, goals):
     text = generated(run, "python3 -m datasheet (make datasheet)")
-    for title, rows in CHARACTERISTICS:
-        text += [f"**{title}**", ""]
+    for sentence, rows in CHARACTERISTICS:
+        text += [sentence, ""]
         text += list_table(HEADER, [characteristic(run, row, specs, goals) for row in rows], [30, 10, 10, 10, 10, 14, 8, 8])
     return text
 
