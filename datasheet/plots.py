@@ -35,7 +35,7 @@ def gain(run, curves, path):
     axes.axhspan(39.6, 40.4, color="0.9", zorder=0, label="specification at 500 Hz")
     axes.set_xlabel("frequency (Hz)")
     axes.set_ylabel("closed-loop gain (dB)")
-    axes.set_ylim(10, 45)
+    axes.set_ylim(0, 45)
     axes.grid(True, which="both", color="0.85", linewidth=0.5)
     axes.legend(fontsize=7, ncol=2, loc="lower left")
     axes.set_title(f"Closed-loop gain, run {run.name}, {run.view('stab')}", fontsize=10)

@@ -401,7 +401,7 @@ def model_rst(run):
     header = ["Seed", "Untrimmed (uV)", "Model code", "Ideal code", "Transistor code, model bench",
               "Trim bench code", "Model trimmed (uV)", "Trim bench trimmed (uV)"]
     text = generated(run, "python3 -m datasheet (make datasheet)")
-    text += [f"Codes and offsets of each seed at tt ({view_of(run, 'model')}).", ""]
+    text += [f"The model bench and the trim bench ran with {view_of(run, 'model')}.", ""]
     text += list_table(header, lines)
     same = sum(model[seed]["code_model"] == model[seed]["code_transistor"] for seed in SEEDS)
     ratios = [["Model ratio, model_ratio_tt", f"{run.figure('model_ratio_tt'):.3f}"],
@@ -451,7 +451,8 @@ def gain_rst(run, bandwidths):
     header = ["Corner", "Static gain at 500 Hz (dB)", "Chopped gain at 500 Hz (dB)",
               "Loop crossover (kHz)", "Static -3 dB bandwidth (kHz)"]
     text = generated(run, "python3 -m datasheet (make datasheet)")
-    text += [f"Static figures from the stab bench and the datasheet's .ac deck, chopped from tb, {view_of(run, 'stab')}.", ""]
+    text += [f"The static figures come from the stab bench and the .ac deck, the chopped ones from tb, all with "
+             f"{view_of(run, 'stab')}.", ""]
     return text + list_table(header, lines)
 
 
@@ -471,7 +472,7 @@ def layout_rst(run):
     for where, value in run.rows("gm1", block=True):
         lines.append([f"Gm1, eight slices enabled, {where}", f"{value:.1f} uS (min 125)"])
     text = generated(run, "python3 -m datasheet (make datasheet)")
-    text += [f"The drawn gm1 in sign-off run {run.name}, verdict {run.block_report['verdict']}.", ""]
+    text += [f"The drawn gm1 ended sign-off run {run.name} with SIGNOFF {run.block_report['verdict']}.", ""]
     return text + list_table(["Figure", "Value"], lines)
 
 

@@ -204,6 +204,11 @@ chopped points come from the closed-loop testbench (tb).
 
 .. include:: datasheet/gain.rst
 
+The static curves fall at low frequency where the pseudo-resistors shunt the feedback
+capacitors, and most at ss_hot (125 C). In chopped operation the signal crosses the input and
+feedback capacitors at fchop, so this corner belongs to the static loop only. No bench of the
+run measures the chopped gain at any frequency other than 500 Hz.
+
 .. figure:: datasheet/gain.png
    :width: 90%
 
@@ -318,3 +323,21 @@ fundamental. The wall time is that of one run, from its deck to its waveform, wi
 runs at a time.
 
 .. include:: datasheet/distortion.rst
+
+In run distortion-e312f2d every case ran to its end. At tt, ss_hot and ff_cold the THD stays
+under 0.03% at both frequencies, and every harmonic that stands clear of the numerical floor
+given below is the third or the fifth. At ss_cold the third and
+fifth harmonics reach -58 and -56 dBc at 500 Hz and -37 and -42 dBc at 2 kHz (THD 0.21% and
+1.6%). The output less its fitted fundamental repeats from one signal period to the next
+there, so this is the circuit at that corner and not its settling. Its cause has not been
+analysed. The specification sets no distortion row.
+
+Figures under about -100 dBc are not resolved. At tt and 500 Hz all four harmonics lie within
+1 dB of -102 dBc, and harmonics 6 to 10, fitted from the same waveform for reading only, lie
+at -99 to -105 dBc. One chopping edge of that run (0.54 ms) was taken with a smallest time
+step of 5.9 ns, against about 60 ps at the others, and moved the averaged output by about
+30 uV for some tens of microseconds, which is of that order.
+
+A first attempt used the testbench's 0.2 ms of settling and was stopped after three cases.
+At ss_hot and 500 Hz the output still carried about 0.1 mV of its start from RESET at 0.2 ms,
+which read as -85 dBc of second harmonic against -108 dBc with 0.5 ms of settling.

@@ -277,6 +277,8 @@ Each figure quoted in the project's documents comes from one of the runs in the 
 | run | what was run | date |
 |---|---|---|
 | ci-6a27d4b | `.ci/run` in a fresh clone of commit 6a27d4b with an empty HOME: `make test`, which runs `make layout`, the tests, `signoff run signoff/gm1.toml` (SIGNOFF PASS) and `signoff run signoff/hammer_slice.toml` (SIGNOFF OPEN, only the logic and flow rows open), every bench at every corner with gm1 extracted, 16 seeds per corner in the trim bench and 16 at tt in the model bench, and the three planted faults: exit 0 in 23.1 minutes (1389 s) | 2026-12-24 |
+| distortion-e312f2d | `make distortion` at commit e312f2d: `signoff sim -j 3 benches/distortion.toml distortion --at fsig=500,2000`, the closed loop with 2 mV at 500 Hz and 2 kHz at the four corners, gm1 extracted, 0.5 ms of settling: all eight cases ran, 416 to 743 s each and 27.4 minutes in all | 2026-12-24 |
+| distortion-settle-0.2ms | the same before commit e312f2d with 0.2 ms of settling, stopped after tt at both frequencies and ss_hot at 500 Hz, whose start-up read as harmonics | 2026-12-24 |
 | make-model-6a27d4b | `make model N=20000` at commit 6a27d4b on model/tables/tt.txt, the block runs of model-16-a884450 | 2026-12-24 |
 | model-16-a884450 | `signoff sim -j 6 signoff/hammer_slice.toml model --corner tt --samples 16` and `signoff sim -j 1 ... noise --corner ss_hot` at commit a884450, gm1 extracted, collected into model/tables/tt.txt | 2026-12-24 |
 | model-16-bf88456, trim-16-bf88456 | the model bench and the trim bench, 16 samples each at tt, at commit bf88456 (before the latch reset of 789c7a4 was merged), gm1 extracted | 2026-12-24 |
