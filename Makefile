@@ -174,7 +174,7 @@ datasheet: $(SPICEINIT)
 # sign-off does, three at a time. A failed case stands in the table as failed
 # and makes the target fail.
 DIST_JOBS   ?= 3
-DIST_COMMIT  = $(shell git rev-parse --short HEAD)
+DIST_COMMIT  = $(shell git describe --always --dirty --abbrev=7)
 DIST_RUN    ?= distortion-$(DIST_COMMIT)
 DIST_DIR    := $(BUILD)/signoff/distortion.sim.distortion/spec/distortion
 

@@ -231,7 +231,7 @@ model/tables/tt.txt, made at commit a884450 (run model-16-a884450), with a slice
 | ripple of the worst trimmed offset, Gm1 and Cm at tt | 32.9 mV |
 | input noise at 50 kHz (.noise estimate, choppers static, ss_hot) | 29.2 nV/rtHz |
 
-The logic bench, the flow, the logic fault and the datasheet are not built yet. They stand in
+The logic bench, the flow and the logic fault are not built yet. They stand in
 signoff/pending with their reasons, as do the open items of the crossings and the CI time.
 
 ## 3. Use
