@@ -291,11 +291,12 @@ closed loop by some tens of microvolts, which the model does not carry.
 8. Layout
 =========
 
-The drawn core is gm1, the eight slices with their switches. Each input and tail device of a
-slice is split into two units of equal size, one in each half of a common-centroid core, with
-dummy devices at the ends of the rows, so that every slice sees the same gradient. The
-switches and cascodes of each slice are placed in a row of their own beside the core, with the
-input switches in a well tied to VCM. The virtual-ground wires VGP and VGN run as a pair
+The drawn block is gm1, the eight slices with their switches. The input and tail devices of
+every slice form a common-centroid core. Each of them is split into two units of equal size,
+placed in the slice order 0, 6, 7, 1, 2, 4, 5, 3 in one half of the core and in the mirrored
+order in the other, between dummy devices at both ends, so that every slice sees the same
+gradient. The eight slice cells, with their cascodes and switches, sit in a row above the core,
+with the input switches of each in an island well tied to VCM. The virtual-ground wires VGP and VGN run as a pair
 between two grounded tracks, drawn at minimum width and spaced apart, because capacitance on
 them lowers the loop gain and a difference between them adds fixed offset. The layout is drawn
 by layout/gm1.tcl with the kit's device generators. Its extracted netlist replaces the
