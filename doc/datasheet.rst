@@ -296,12 +296,12 @@ every slice form a common-centroid core. Each of them is split into two units of
 placed in the slice order 0, 6, 7, 1, 2, 4, 5, 3 in one half of the core and in the mirrored
 order in the other, between dummy devices at both ends, so that every slice sees the same
 gradient. The eight slice cells, with their cascodes and switches, sit in a row above the core,
-with the input switches of each in an island well tied to VCM. The virtual-ground wires VGP and VGN run as a pair
-between two grounded tracks, drawn at minimum width and spaced apart, because capacitance on
-them lowers the loop gain and a difference between them adds fixed offset. The layout is drawn
-by layout/gm1.tcl with the kit's device generators. Its extracted netlist replaces the
-schematic of gm1 in every bench of sign-off, while the other blocks are simulated from their
-schematics. The next table gives the drawn block's figures from the same run.
+with the input switches of each in an island well tied to VCM. The virtual-ground wires VGP and
+VGN run as a pair between two grounded tracks, drawn at minimum width and spaced apart, because
+capacitance on them lowers the loop gain and a difference between them adds fixed offset. The
+layout is drawn by layout/gm1.tcl with the kit's device generators. Its extracted netlist
+replaces the schematic of gm1 in every bench of sign-off, while the other blocks are simulated
+from their schematics. The next table gives the drawn block's figures from the same run.
 
 .. include:: datasheet/layout.rst
 
