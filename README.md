@@ -231,7 +231,7 @@ model/tables/tt.txt, made at commit a884450 (run model-16-a884450), with a slice
 | ripple of the worst trimmed offset, Gm1 and Cm at tt | 32.9 mV |
 | input noise at 50 kHz (.noise estimate, choppers static, ss_hot) | 29.2 nV/rtHz |
 
-The logic bench, the flow, the logic fault and the datasheet are not built yet. They stand in
+The logic bench, the flow and the logic fault are not built yet. They stand in
 signoff/pending with their reasons, as do the open items of the crossings and the CI time.
 
 ## 3. Use
@@ -248,6 +248,8 @@ the pending list.
 | `make model N=20000` | the error and noise model on the block runs of model/tables/tt.txt (TABLE= another): population ratio, sets of 16 seeds, worst trimmed offset, ripple, noise and the codes of the table's seeds |
 | `make mc` | the production trim of seeds 1 to 16 at tt, ss and ff, each code found at 27 C and 1.8 V; prints the untrimmed and trimmed offset table at 1.62, 1.8 and 1.98 V and -40, 27 and 125 C |
 | `make test` | builds netlists and the cosimulation library, runs the project's tests and `signoff run signoff/hammer_slice.toml`, and prints signoff/pending |
+| `make datasheet RUN_NAME=NAME` | rebuilds the tables and plots of doc/datasheet.rst from the sign-off folder SIGNOFF_DIR (build/signoff, holding hammer_slice/ and gm1/) of the run NAME, with a short .ac sweep of the static loop on that run's stab decks |
+| `make distortion` | closed loop with 2 mV at 500 Hz and 2 kHz at the four corners, gm1 extracted, through `signoff sim` of benches/distortion.toml; writes the THD table doc/datasheet/distortion.rst |
 
 `make trim` also takes `VDD` and `TEMP`, at which the offsets are read after the trim at 27 C
 and 1.8 V. On seed 7 at tt (run trim-tt-seed7-report, schematic) it prints:
@@ -275,6 +277,8 @@ Each figure quoted in the project's documents comes from one of the runs in the 
 | run | what was run | date |
 |---|---|---|
 | ci-6a27d4b | `.ci/run` in a fresh clone of commit 6a27d4b with an empty HOME: `make test`, which runs `make layout`, the tests, `signoff run signoff/gm1.toml` (SIGNOFF PASS) and `signoff run signoff/hammer_slice.toml` (SIGNOFF OPEN, only the logic and flow rows open), every bench at every corner with gm1 extracted, 16 seeds per corner in the trim bench and 16 at tt in the model bench, and the three planted faults: exit 0 in 23.1 minutes (1389 s) | 2026-12-24 |
+| distortion-e312f2d | `make distortion` at commit e312f2d: `signoff sim -j 3 benches/distortion.toml distortion --at fsig=500,2000`, the closed loop with 2 mV at 500 Hz and 2 kHz at the four corners, gm1 extracted, 0.5 ms of settling: all eight cases ran, 416 to 743 s each and 27.4 minutes in all | 2026-12-24 |
+| distortion-settle-0.2ms | the same before commit e312f2d with 0.2 ms of settling, stopped after tt at both frequencies and ss_hot at 500 Hz, whose start-up read as harmonics | 2026-12-24 |
 | make-model-6a27d4b | `make model N=20000` at commit 6a27d4b on model/tables/tt.txt, the block runs of model-16-a884450 | 2026-12-24 |
 | model-16-a884450 | `signoff sim -j 6 signoff/hammer_slice.toml model --corner tt --samples 16` and `signoff sim -j 1 ... noise --corner ss_hot` at commit a884450, gm1 extracted, collected into model/tables/tt.txt | 2026-12-24 |
 | model-16-bf88456, trim-16-bf88456 | the model bench and the trim bench, 16 samples each at tt, at commit bf88456 (before the latch reset of 789c7a4 was merged), gm1 extracted | 2026-12-24 |
