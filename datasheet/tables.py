@@ -372,8 +372,27 @@ def characteristics_rst(run, specs, goals):
     return text
 
 
+# The logic rows sit at tt in the run, but no analog corner bears on them. The
+# flow rows name the Liberty view that they were timed with.
+LOGIC_PLACE = {"logic": "no corner", "flow_drc": "routed block",
+               "slow": "ss, 1.60 V, 100 C Liberty", "fast": "ff, 1.95 V, -40 C Liberty"}
+
+
+def logic_place(name):
+    if name.startswith("logic_"):
+        return LOGIC_PLACE["logic"]
+    if name == "flow_drc":
+        return LOGIC_PLACE["flow_drc"]
+    return LOGIC_PLACE[name.rsplit("_", 1)[1]]
+
+
 def logic_rst(run, specs, goals):
-    lines = [characteristic(run, row, specs, goals) for row in LOGIC_ROWS]
+    lines = []
+    for row in LOGIC_ROWS:
+        line = characteristic(run, row, specs, goals)
+        if line[4]:
+            line[4] = logic_place(row.name)
+        lines.append(line)
     return generated(run, "python3 -m datasheet (make datasheet)") + list_table(HEADER, lines, [30, 10, 10, 10, 10, 14, 8, 8])
 
 

@@ -194,6 +194,24 @@ does not hold is written as not in this run.
 
 .. include:: datasheet/logic.rst
 
+The logic testbench (make logic) runs trim_ctrl in Icarus inside a Verilog netlist of its kit
+cells, which benches/boundary.py writes from spice/hammer_slice.spice with the kit's own
+Verilog cell models and power pins. A behavioural core and latch stand in for the analog
+path, and a reference search written from the algorithm predicts every comparison. Each of
+128 random parts (slice sigma 1 mV, comparator threshold sigma 0.3 mV) and five directed ones
+is checked on the latch firings, the enable and flip lines of each comparison, the held
+decision, EQ, TRIM, RESET and DONE, the code shifted out on SDO and the FLP[7:0] pass-through
+with every slice enabled in normal mode. 24 mode changes (TEST dropped, RST_N asserted and the
+trim clock stopped, each during the search and during the read-out, in either clock phase)
+must each end in their checked state and be followed by a correct search. The reset test
+counts unknown bits on the 46 outputs of trim_ctrl and its boundary at power-up and after
+every reset.
+
+make flow runs trim_ctrl through the OpenROAD flow on sky130hd with the slow and fast Liberty
+views, and times the routed block one corner at a time with RCX parasitics and a 5% derate.
+The constraints assume that the tester changes TEST and RST_N while TRIM_CLK is low. The block
+has 344 cells (55 flip-flops) on a 90 x 90 um die, drawn in flow/trim_ctrl.png.
+
 5.3 Gain against frequency
 --------------------------
 
@@ -246,8 +264,10 @@ The trim is run once per die at 27 C and 1.8 V, in the following steps.
    (50 kHz).
 2. Release RST_N on a chopping-clock edge and wait at least 200 us, by which time the output
    common mode lies within 50 mV of VDD/2.
-3. Start TRIM_CLK (20 kHz) and raise TEST. The search begins on the next rising edge of
-   TRIM_CLK and takes 30 cycles.
+3. Start TRIM_CLK (20 kHz) and raise TEST while TRIM_CLK is low. The search begins on the
+   next rising edge of TRIM_CLK and takes 30 cycles. TEST and RST_N must change only while
+   TRIM_CLK is low, half a period away from the rising edges on which the logic runs, as its
+   timing constraints assume.
 4. Wait for DONE to rise. SDO carries FLP7 from the edge that raises DONE, and each later
    rising edge of TRIM_CLK shifts the next bit out. Sample SDO on the falling edge after each
    rising edge, eight times, which gives FLP7 first and FLP0 last.
@@ -316,7 +336,7 @@ from their schematics. The next table gives the drawn block's figures from the s
 
 Harmonic distortion is measured outside sign-off by `make distortion`. The closed-loop
 testbench is driven with a 2 mV differential sine at 500 Hz and at 2 kHz through 2 x 350 ohm,
-at the four corners, with gm1 extracted as in sign-off. After 0.2 ms of settling from RESET,
+at the four corners, with gm1 extracted as in sign-off. After 0.5 ms of settling from RESET,
 the output is averaged over each chopping period, which removes the ripple at 50 kHz and its
 harmonics, and an offset, a linear drift and harmonics 1 to 5 are fitted by least squares over
 one period at 500 Hz and four at 2 kHz. THD is the RMS sum of harmonics 2 to 5 against the
@@ -330,8 +350,12 @@ under 0.03% at both frequencies, and every harmonic that stands clear of the num
 given below is the third or the fifth. At ss_cold the third and
 fifth harmonics reach -58 and -56 dBc at 500 Hz and -37 and -42 dBc at 2 kHz (THD 0.21% and
 1.6%). The output less its fitted fundamental repeats from one signal period to the next
-there, so this is the circuit at that corner and not its settling. Its cause has not been
-analysed. The specification sets no distortion row.
+there, so this is the circuit at that corner and not its settling. The same case with the
+internal nodes saved (run dist-sscold-nodes) shows the harmonics at the virtual grounds, the
+first-stage outputs and the gm2 inputs as well as at the output, and none above -69 dBc on the
+input plates. They are made inside the loop, whose gain at 2 kHz is about 3 there, and the stage
+that makes them has not been isolated (doc/failures.rst, section 9.2). The specification sets no
+distortion row.
 
 Figures under about -100 dBc are not resolved. At tt and 500 Hz all four harmonics lie within
 1 dB of -102 dBc, and harmonics 6 to 10, fitted from the same waveform for reading only, lie

@@ -34,7 +34,7 @@ The following table lists the faults of the first review, R1 to R9.
        chopper phases, with gmin at 1e-15. A run fails when an output leaves +-0.3 V or an
        operating point falls back to a transient.
      - trim bench, figures vos_untrimmed (at vg) and vos_untrimmed_output (at the outputs) side by
-       side at every corner. In run gmin-seed12 (README section 4) the reading at vg was 1.4471, 1.4481 and 1.4483 mV at
+       side at every corner. In run gmin-seed12 (doc/runs.rst) the reading at vg was 1.4471, 1.4481 and 1.4483 mV at
        gmin 1e-12, 1e-15 and 1e-18, so it moves 0.07% for 1000 times less gmin. The output reading
        fell from 0.94 to 0.23 mV over the same step and never meets it, because the static loop closes
        through the pseudo-resistors and the zero-bias junctions, not through the capacitors. In run
@@ -90,7 +90,7 @@ The following table lists the faults of the first review, R1 to R9.
      - major
      - One trim run under 120 s, system under 6 minutes, tb under 4, and planted circuit faults
        aimed at rows that run once a corner.
-     - run times recorded in README section 4. In run ci-ee4c0cf the trim, tb and system
+     - run times recorded in doc/runs.rst. In run ci-ee4c0cf the trim, tb and system
        benches were over their budgets (160 s, 470 s and 770 s at worst, all at ff_cold), and
        .ci/run took 31 minutes. In run ci-8995cb6 .ci/run took 25.4 minutes, inside the aim,
        with the gm1 extracted in every bench; the bench budgets of F4 stay open.
@@ -124,7 +124,7 @@ The next table lists the cases of the second reading and what became of each.
        trimmed offset, while in chopped operation the feedback plates average to zero and the
        divider pulls vg towards VCM. The trim bench prints it as vos_settled, with vos_leak, for
        reading only, and no row is kept on it.
-     - capnet in the block benches (README section 4): vg leakage under 0.02 fA per side at
+     - capnet in the block benches (doc/runs.rst): vg leakage under 0.02 fA per side at
        125 C with every node at VCM
    * - S2
      - cmfb2 was probed only in normal mode. With Cm out its load falls from about 45 pF to 5 pF
@@ -140,7 +140,7 @@ The next table lists the cases of the second reading and what became of each.
 The first cut, with every transistor row met on the schematic at the four corners, was reviewed
 with its benches rerun at several seeds and at the crossings. A second reader took the proposed
 changes. The next table lists the findings F1 to F9, what was changed for each, and the run or
-figure that shows it. The runs are listed in the README, section 4.
+figure that shows it. The runs are listed in doc/runs.rst.
 
 .. list-table::
    :header-rows: 1
@@ -177,7 +177,7 @@ figure that shows it. The runs are listed in the README, section 4.
        bench prints the static closed-loop gain. gm2's input pair is L = 4, and the
        pseudo-resistors are two back-to-back pairs of L = 0.5 in series. doc/failures.rst,
        sections 7.1, 7.8 and 7.10.
-     - gain_db of tb against gain_static_db of stab at every corner (README section 2) and at
+     - gain_db of tb against gain_static_db of stab at every corner (doc/verification.rst, section 1) and at
        the crossings X1 and X2 (runs x1-stab-2pr, g-x2-stab, g-x1-tb, g-x2-tb). The chopped gain
        lies within 1% of the static gain everywhere. The static gain lies within 1.5% of
        Cin/Cfb at every corner and at X2, and 1.82% under at X1, which stays in
@@ -193,7 +193,7 @@ figure that shows it. The runs are listed in the README, section 4.
      - The search runs at a 2 us step with resolved clock edges only where the comparator decides,
        and the system bench returns to the looser truncation tolerance after the trim. The
        extracted gm1 made tb and system slower again (doc/failures.rst, section 7.7).
-     - the wall times in the README, section 4 (run ci-8995cb6): .ci/run took 25.4 minutes,
+     - the wall times of run ci-8995cb6 (doc/runs.rst): .ci/run took 25.4 minutes,
        inside the aim of 30, and one trim run up to 171 s, tb up to 278 s and system up to
        443 s, over their budgets, which stay in signoff/pending. doc/failures.rst, section
        7.9, keeps the attempts.
@@ -233,7 +233,7 @@ figure that shows it. The runs are listed in the README, section 4.
      - rows headroom (four corners) and headroom_fast_hot (the crossing), which print the least
        vds over the larger of vdsat and 4 kT/q of every slice device: 15.04 mV at the crossing
        against a row of 15 mV (run f-headroom). The offset ratio at the crossing, from the trim
-       bench's 16 seeds, is in the README, section 2 (run g-x1-trim).
+       bench's 16 seeds, is in doc/verification.rst, section 2 (run g-x1-trim).
 
 5. Review of the closed corners
 ===============================
@@ -241,8 +241,7 @@ figure that shows it. The runs are listed in the README, section 4.
 The circuit with every transistor row met at the four corners and gm1 extracted was reviewed on a
 clean clone, with the trim bench run on further seed sets, each slice's offset measured alone, and
 make tb and make trim run as a new user would. A second reader took the proposed changes. The
-next table lists the findings F10 to F16 and what covers each. The runs are listed in the README,
-section 4.
+next table lists the findings F10 to F16 and what covers each. The runs are listed in doc/runs.rst.
 
 .. list-table::
    :header-rows: 1
@@ -278,8 +277,13 @@ section 4.
    * - F12
      - CI is over its aim before the rest of the specification is in.
      - major
-     - Not mended yet: the logic bench, the flow and the logic fault are still to come.
-     - the README's table of bench wall times, and the item ci-time in signoff/pending
+     - The logic bench (1 s), the flow (125 s on two cores) and the logic fault (1 s) were
+       added to the decks of ci-6a27d4b unchanged. Three attempts at the operating points, which
+       take most of the offset, stab and model decks, gave no lasting saving
+       (doc/failures.rst, section 9.3).
+     - Run ci-ed7a9cb: .ci/run took 30.0 minutes (1802 s), 2 s over the aim, with every
+       figure equal to ci-6a27d4b's and its decks a quarter slower. The README's table of
+       bench and fault wall times, and the item ci-time in signoff/pending, which stays open.
    * - F13
      - make trim printed the code as a decimal among eighteen figures.
      - minor

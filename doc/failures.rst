@@ -1,6 +1,6 @@
-==========================
+============================
 hammer-slice design failures
-==========================
+============================
 
 1. Scope
 ========
@@ -120,7 +120,7 @@ With a 100 ns print step, ngspice held its largest time step to 100 ns, and the 
 testbench took 5.6 minutes at tt against a budget of 4. With a 1 us print step it took 3.0
 minutes with one other run beside it, and 4.2 minutes with eight runs in parallel in run
 signoff-7239df6, where it took 7.3 minutes at ff_cold. The testbench, the system bench and the
-trim bench are still over their budgets (README section 4).
+trim bench are still over their budgets (README, section 4).
 
 6.3 The trim bench ran without the kit's compatibility mode
 -----------------------------------------------------------
@@ -168,7 +168,7 @@ extracted gm1).
 
 Operating points of one slice reproduced the finding: at ff, 1.62 V, 125 C the PMOS inputs keep
 81 mV and the NMOS inputs 114 mV, against 4 kT/q of 137 mV. Between the PMOS and NMOS input
-sources the four stacked devices share only |Vgs,p| + Vgs,n, about 654 mV there, against
+sources the four stacked devices share only Vsg,p + Vgs,n, about 654 mV there, against
 4 x 137 mV, so at best about 26 mV of margin is left for each. The headroom bench prints the least
 vds over the larger of vdsat and 4 kT/q (margin_mv) for every slice device. The attempts, all on
 the schematic, follow.
@@ -540,3 +540,46 @@ complement code and the same trimmed offset with its sign reversed. The logic is
 reference states the rule at O1: an odd group is flipped when the comparator reads its offset as
 positive. The clean logic then gives 0 failures, the planted pair-order fault 2971, and a logic
 with the opposite flip rule 3897 (run logic-b91699a).
+
+9.2 Third harmonic at ss_cold in closed loop
+--------------------------------------------
+
+``make distortion`` (run distortion-e312f2d) read a THD of 0.21% at 500 Hz and 1.6% at 2 kHz at
+ss_cold, against 0.03% or less at the other corners, mostly third and fifth harmonic. The
+specification has no distortion row, so nothing fails. The ss_cold case at 2 kHz was run again
+for 1.5 ms with the internal nodes saved (run dist-sscold-nodes). Averaged over each chopping
+period, and demodulated where the node is chopped, the input plates carry the signal with
+harmonics under -69 dBc, while the virtual grounds (0.61 mV, third harmonic -29 dBc), the
+first-stage outputs (4.3 mV, -35 dBc), the gm2 inputs (4.1 mV, -36 dBc) and the output
+(179 mV, -37 dBc) all carry it. The ratio of the input plates to the virtual grounds puts the
+loop gain at 2 kHz near 3, and the output is 0.96 dB under the gain of 100 there. The output
+common mode moves by 2.6 mV at the second harmonic. The distortion is made inside the loop and
+is suppressed only by that loop gain, which points at the second stage's output swing at the
+slow, cold corner. The stage that makes it has not been isolated, and the design is unchanged.
+
+9.3 The CI time with the logic bench and the flow
+-------------------------------------------------
+
+Run ci-ed7a9cb, the first with the logic bench, the flow and the four faults, took 30.0 minutes
+(1802 s), 2 s over the aim. Its decks were those of ci-6a27d4b (23.1 minutes, with every figure
+the same) and ran about a quarter slower: one trim run at tt took 94 s against 75 s. The same
+search deck, run alone twice on an idle machine, took 56 s and 85 s, so the host's speed moves
+by that much. The signoff run keeps eight runs busy until its last model seed, so the total
+follows the CPU time (216 minutes against 170), and the flow, whose rows come last in the
+limits, ran during the model bench's last seeds. Every operating point of the offset, stab and
+model decks fails its direct Newton iteration and its dynamic gmin stepping and converges by
+true gmin stepping, at about 900 iterations each (27 in a model seed, 15 in a stab run). Three
+attempts to shorten them on the model bench's slice-offset deck of seed 1 and on the stab deck
+at ss_hot follow.
+
+1. ``option noopiter`` skipped the direct iteration and gave the same offsets to every printed
+   digit with 11% fewer iterations. It was not kept, because the search decks, whose operating
+   point converges directly under RESET, would then step gmin too.
+2. Nodesets on every node of both clock generators made the generators alone converge directly
+   (15 iterations against 347), but the whole core of the stab deck still stepped gmin (1873
+   iterations against 1868). Not kept.
+3. A fixed ladder of ten gmin steps, and source stepping alone, took 48170 and 39358 iterations
+   against 24545. Rejected.
+
+The bench budgets of the first-cut review stay unmet, and the CI time stays open in
+signoff/pending.

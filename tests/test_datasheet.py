@@ -218,6 +218,15 @@ def test_logic_row_taken_when_present(tmp_path):
     assert line[1:5] == ["max 0", "0", "0", "tt"]
 
 
+def test_logic_places_name_the_liberty_view_of_each_flow_row():
+    assert tables.logic_place("logic_cases") == "no corner"
+    assert tables.logic_place("flow_hold_slack_slow").startswith("ss, 1.60 V")
+    assert tables.logic_place("flow_setup_slack_fast").startswith("ff, 1.95 V")
+    assert tables.logic_place("flow_drc") == "routed block"
+    with pytest.raises(KeyError):
+        tables.logic_place("flow_hold_slack_typical")
+
+
 def test_row_missing_from_the_run_fails(tmp_path):
     run = make_run(tmp_path)
     with pytest.raises(SourceError, match="no value of row idd_typo"):

@@ -9,8 +9,6 @@ Reduction", T. N. Lin, B. Wang, S. B. Belhaouari and A. Bermak, section III). Th
 comparisons, runs from a test pin, and its 8-bit code is read out on a serial port and fused
 back onto the FLP[7:0] pins.
 
-## 1. Design
-
 ```
           CHOP_CLK --> clkgen_in (OPEN = RESET) ----------+--------------------+
                    --> clkgen (HALT = TRIM) -----+        |                    |
@@ -25,234 +23,94 @@ back onto the FLP[7:0] pins.
       OUTP, OUTN --> latch (StrongARM, set-reset, reset outside the search) --> trim_ctrl;   DONE, SDO out
 ```
 
+## 1. Results
+
+The project is signed off by `signoff`, a tool that it needs and does not contain: `signoff run
+signoff/gm1.toml` judges the drawn first stage and `signoff run signoff/hammer_slice.toml` the
+whole amplifier, its logic and its flow. Only `SIGNOFF PASS`, the last line of a run, is signed
+off. Run ci-ed7a9cb (doc/runs.rst), a clean clone through `.ci/run`, ended SIGNOFF PASS on both:
+every row and goal met, and the four planted faults caught. The corners are tt (1.8 V, 27 C),
+ss_hot (1.62 V, 125 C), ss_cold (1.62 V, -40 C) and ff_cold (1.98 V, -40 C). gm1 is simulated
+from its extracted layout in every bench and the other blocks from their schematics, which is
+why signoff prints "met on the schematic". The items still open are in signoff/pending.
+
+The next table gives the worst figure of each binding row over the corners, then the main
+function, the model, the logic and the stretch rows. doc/datasheet.rst gives every row.
+
+| row | limit | worst figure | where | view |
+|---|---|---|---|---|
+| 1. offset ratio, untrimmed to trimmed RMS, 16 seeds | at least 2.5 | 2.95 (tt 3.04, ss_cold 2.96, ff_cold 3.05) | ss_hot | gm1 extracted |
+| 2. worst trimmed first-stage offset, 16 seeds | at most 2 mV | 0.429 mV | ss_hot, seed 11 | gm1 extracted |
+| 3. output ripple at fchop, worst of 16 trimmed seeds | at most 100 mV | 18.2 mV | ss_hot, seed 11 | gm1 extracted |
+| 4. closed-loop gain at 500 Hz | 39.6 to 40.4 dB | 39.84 dB (tt 39.92, ss_hot 39.87, ff_cold 39.94) | ss_cold | gm1 extracted |
+| 5. phase margin, differential / cmfb1 / cmfb2 loop | at least 50 deg | 87.0 / 60.9 / 82.6 deg | ss_hot / ss_cold / ss_cold | gm1 extracted |
+| 5. phase margin, cmfb1 in trim, one / two / four slices | at least 50 deg | 82.6 / 75.4 / 62.6 deg | ss_cold | gm1 extracted |
+| 6. input noise at 50 kHz | at most 45 nV/rtHz | 29.2 nV/rtHz | ss_hot | .noise estimate, choppers static |
+| 7. supply current | at most 20 uA | 15.6 uA | tt | gm1 extracted |
+| function, gain after power-up and the on-chip trim | 39.6 to 40.4 dB | 39.84 dB (tt 39.92) | ss_cold | gm1 extracted |
+| decisions against v(O1P,O1N), or late, in 64 searches and 4 power-ups | 0 | 0 | every corner | gm1 extracted |
+| model ratio against the transistors at tt | within 20% | 1.4% (model 3.080, transistors 3.038) | tt | model on block runs |
+| logic bench failures / cases / unknown outputs after reset | 0 / at least 100 / 0 | 0 / 128 / 0 | no corner | RTL and kit cell models |
+| trim_ctrl routed: setup / hold slack, 5% derate; router violations | at least 0; 0 | 24995 / 0.855 ns slow, 24998 / 0.238 ns fast; 0 | slow and fast Liberty | routed block |
+| stretch: offset ratio / input noise | at least 4 / at most 30 nV/rtHz | 2.95, missed / 29.2 nV/rtHz | ss_hot | gm1 extracted |
+
+The stretch ratio of 4 is missed at every corner. The model gives its cause: the search reaches
+4.10 over a population, and CI's 16 seeds lie at the 12th percentile of 16-seed sets
+(doc/verification.rst, section 5).
+
+## 2. Design
+
 The input chopper modulates the bridge signal to 50 kHz ahead of the 10 pF input capacitors.
 The eight slices of gm1 are cascoded inverter-based transconductors on lvt input devices, each
-with input and output flip switches and an enable; a disabled slice sends its tail current
-to VSS, so that its cascodes stay off. The output chopper demodulates at the
+with input and output flip switches and an enable. The output chopper demodulates at the
 first-stage outputs, and gm2, a PMOS pair with 40 pF Miller capacitors, integrates. The feedback
-chopper returns the outputs through 100 fF feedback capacitors, whose pseudo-resistors, two
-back-to-back pairs in series on each side, set the virtual grounds. Both stages have continuous-time common-mode loops.
+chopper returns the outputs through 100 fF feedback capacitors, whose pseudo-resistors set the
+virtual grounds. Both stages have continuous-time common-mode loops.
 
-In trim mode (TEST high) the choppers halt in phase 1, the virtual grounds are shorted, Cm is
-switched out and gm2 serves as the comparator. Each comparison takes two cycles of the 20 kHz
-trim clock, the first with the gm2 inputs equalised. On the rising edge that closes the second,
-a StrongARM latch comparator decides the sign of v(OUTP,OUTN), and its set-reset stage holds the
-result until trim_ctrl takes it one edge later. EQ and each new slice pattern reach the core on
-the falling edge, so the compared outputs stay put while the comparator holds its decision.
-After the 14th comparison DONE rises,
-RESET is held for one cycle, the amplifier returns to closed loop with the found code, and each
-further trim-clock rising edge shifts the code out on SDO, MSB first. With TEST low the slices
-take FLP[7:0] through kit multiplexers at transistor level, so normal mode never depends on the
-logic. The set-reset stage is held in reset by a kit NAND3 whenever no search runs: TEST low,
-RST_N low, or arm low, where arm is a trim_ctrl register that follows trim on the falling edge.
-The reset after the search therefore lands half a trim-clock period after the edge on which the
-last decision is taken, and the latch rests at a logic level in closed loop after DONE.
+In trim mode (TEST high) the choppers halt, the virtual grounds are shorted, Cm is switched out
+and gm2 drives a StrongARM latch comparator. Each comparison takes two cycles of the 20 kHz trim
+clock, and trim_ctrl flips an odd group when the comparator reads its offset as positive and an
+even group when it reads it as negative. After the 14th comparison DONE rises, the amplifier
+returns to closed loop with the found code, and the code is shifted out on SDO, MSB first. With
+TEST low the slices take FLP[7:0] through kit multiplexers at transistor level, so normal mode
+never depends on the logic, and the latch is held in reset. doc/datasheet.rst gives the pins,
+modes and tester steps.
 
 The blocks are listed in the following table.
 
 | block | file | view |
 |---|---|---|
-| slice, gm1, cmfb1, gm2, cmfb2, bias | cells/*.sch, drawn in xschem | xschem schematic |
-| chopper, capnet, clkgen, latch | cells/*.sch, drawn in xschem | xschem schematic |
-| gm1 layout, eight slices with input and tail devices interdigitated on a common centroid | layout/gm1.tcl (make layout), layout/gm1.png | Magic layout, extracted by signoff |
-| ccia (analog core, wire-load estimates of the undrawn blocks) | spice/ccia.spice | SPICE |
-| hammer_slice (top level, kit standard cells) | spice/hammer_slice.spice | SPICE |
+| slice, gm1, cmfb1, gm2, cmfb2, bias, chopper, capnet, clkgen, latch | cells/*.sch | xschem schematic |
+| gm1 layout, slices interdigitated on a common centroid | layout/gm1.tcl (make layout), layout/gm1.png | Magic layout, extracted by signoff |
+| ccia (analog core) and hammer_slice (top level with kit standard cells) | spice/ccia.spice, spice/hammer_slice.spice | SPICE |
 | trim_ctrl and its cosimulation wrapper | rtl/trim_ctrl.sv, rtl/trim_cosim.sv | SystemVerilog |
-| error and noise model: search, slice shares, ripple, population | model/*.py, model/tables/tt.txt (generated by model/collect.py) | Python |
-
-## 2. Results
-
-The figures below come from the run ci-6a27d4b of section 4, a `signoff run` of the whole
-configuration from a clean clone, with the kit's models at the corners of
-signoff/hammer_slice.limits.toml: tt (1.8 V, 27 C), ss_hot (1.62 V, 125 C), ss_cold (1.62 V,
--40 C) and ff_cold (1.98 V, -40 C). gm1 is simulated from its extracted layout in every bench,
-and the other blocks from their schematics, so every row below is on the extracted first stage.
-signoff prints "met on the schematic" for these rows because the other blocks are not drawn.
-The run ended SIGNOFF OPEN: every row and goal is met, both circuit faults are caught, and the
-eight rows of the logic bench and the flow, which are not built, stand in signoff/pending.
-
-The next table gives each binding row with its worst figure over the corners, then the project's
-own rows, the model's figures and the stretch rows.
-
-| row | limit | worst figure | where | view | run |
-|---|---|---|---|---|---|
-| 1. offset ratio, untrimmed to trimmed RMS, 16 seeds | at least 2.5 at every corner | 2.95 (tt 3.04, ss_cold 2.96, ff_cold 3.05) | ss_hot | gm1 extracted | ci-6a27d4b |
-| 2. worst trimmed first-stage offset, 16 seeds | at most 2 mV | 0.429 mV | ss_hot, seed 11 | gm1 extracted | ci-6a27d4b |
-| 3. output ripple at fchop, worst of 16 trimmed seeds | at most 100 mV | 18.2 mV | ss_hot, seed 11 | gm1 extracted | ci-6a27d4b |
-| 4. closed-loop gain at 500 Hz | 39.6 to 40.4 dB | 39.84 dB (tt 39.92, ss_hot 39.87, ff_cold 39.94) | ss_cold | gm1 extracted | ci-6a27d4b |
-| 5. phase margin, differential loop | at least 50 deg | 86.96 deg | ss_hot | gm1 extracted | ci-6a27d4b |
-| 5. phase margin, cmfb1, eight slices | at least 50 deg | 60.9 deg | ss_cold | gm1 extracted | ci-6a27d4b |
-| 5. phase margin, cmfb1, Cm out, one / two / four slices | at least 50 deg | 82.6 / 75.4 / 62.6 deg | ss_cold | gm1 extracted | ci-6a27d4b |
-| 5. phase margin, cmfb2, lower of normal and trim mode | at least 50 deg | 82.6 deg | ss_cold | gm1 extracted | ci-6a27d4b |
-| 6. input noise at 50 kHz | at most 45 nV/rtHz | 29.2 nV/rtHz | ss_hot | gm1 extracted, .noise estimate with the choppers static | ci-6a27d4b |
-| 7. supply current | at most 20 uA | 15.6 uA | tt | gm1 extracted | ci-6a27d4b |
-| model agreement, model ratio against the transistors' at tt | within 20% | 1.4% (model 3.080, transistors 3.038) | tt | model on gm1 extracted block runs | ci-6a27d4b |
-| model draws, untrimmed mean square of the model bench against the trim bench | within 1% | 0.0002% | tt | gm1 extracted | ci-6a27d4b |
-| function_tt, gain after power-up and the on-chip trim | 39.6 to 40.4 dB | 39.92 dB | tt | gm1 extracted | ci-6a27d4b |
-| function, the same at every corner | 39.6 to 40.4 dB | 39.84 dB (least; tt 39.92, ss_hot 39.86, ff_cold 39.93) | ss_cold | gm1 extracted | ci-6a27d4b |
-| startup_cm, output common mode 200 us after the ramp | at most 50 mV | 4.7 mV | tt | gm1 extracted | ci-6a27d4b |
-| function_ripple, ripple after DONE with the found code | at most 100 mV | 2.7 mV | ss_cold | gm1 extracted | ci-6a27d4b |
-| startup_ripple / startup_diff | at most 100 / 50 mV | 0.72 mV / 14 uV | ss_cold | gm1 extracted | ci-6a27d4b |
-| trim_wrong_decisions / trim_late_decisions, 16 seeds | 0 at every corner | 0 and 0 in all 64 searches | every corner | gm1 extracted | ci-6a27d4b |
-| system_wrong_decisions / system_late_decisions | 0 at every corner | 0 and 0 | every corner | gm1 extracted | ci-6a27d4b |
-| decision_path_idd, TEST low, trim clock low and high | at most 10 nA | 2.17 nA | ss_hot | schematic (kit cells and latch) | ci-6a27d4b |
-| decision_path_idd_done, TEST high after DONE, trim clock low and high | at most 10 nA | 2.20 nA | ss_hot | schematic (kit cells and latch) | ci-6a27d4b |
-| decision_path_rail and rail_done, largest distance of a node from its rail | at most 50 mV | 1.2 uV | ss_hot | schematic (kit cells and latch) | ci-6a27d4b |
-| decision_path_set_before_reset, Q after one comparison | at least 1.4 V | 1.62 V | ss_hot | schematic (kit cells and latch) | ci-6a27d4b |
-| headroom, least vds over max(vdsat, 4 kT/q) of a slice device | at least 15 mV | 41.2 mV | ss_hot | gm1 extracted | ci-6a27d4b |
-| headroom_fast_hot, the same at ff, 1.62 V, 125 C | at least 15 mV | 15.04 mV | ff, 1.62 V, 125 C | gm1 extracted | ci-6a27d4b |
-| ripple_model, model ripple of a 2 mV trimmed offset, Gm1 142.5 uS and Cm 44.6 pF | at most 100 mV | 63.9 mV | ss_hot | model on block runs, gm1 extracted | ci-6a27d4b |
-| stretch: offset ratio | at least 4 | 2.95, missed at every corner | ss_hot | gm1 extracted | ci-6a27d4b |
-| stretch: input noise at 50 kHz | at most 30 nV/rtHz | 29.2 nV/rtHz | ss_hot | gm1 extracted | ci-6a27d4b |
-
-The untrimmed first-stage offset is 0.57 to 0.60 mV RMS over the corners and the trimmed one
-0.187 to 0.202 mV. The stretch ratio of 4 is missed at every corner and stands in
-signoff/pending with its cause, which the model gives in section 2.5: the search itself reaches
-4.10 over a population, and CI's 16 seeds lie at the 12th percentile of 16-seed sets.
-
-### 2.1 Static and chopped gain
-
-The stab bench prints the static closed-loop gain at 500 Hz: 39.938 dB (tt), 39.943 dB (ss_hot),
-39.920 dB (ss_cold) and 39.947 dB (ff_cold), 0.61% to 0.92% under Cin/Cfb, inside the plan's
-budget of 1.5%. The chopped gain of tb lies 0.14% (ff_cold), 0.22% (tt), 0.87% (ss_hot) and
-0.88% (ss_cold) under it, inside the budget of 1%. The differential loop crosses over between
-4.28 kHz (ss_hot) and 7.23 kHz (ff_cold). All from ci-6a27d4b, gm1 extracted, and
-equal to the figures of ci-8995cb6.
-
-### 2.2 Crossings
-
-Each block's shortest bench was run once at two crossings, gm1 extracted: X1, ff at 1.62 V and
-125 C with low resistors and low MIM capacitance, and X2, ss at 1.62 V and 125 C with high
-resistors and low MIM capacitance. signoff sets the resistor and capacitor corner with the
-process corner, so the X2 decks are the ss_hot decks of stab and tb run by hand with the kit's
-cap-low files in place of the cap-high ones. The slow and cold crossing is the ss_cold corner of
-CI. Runs are named in section 4.
-
-| bench | figure | X1 | X2 | run |
-|---|---|---|---|---|
-| stab | static gain, under Cin/Cfb | 39.841 dB, 1.82%: misses the budget of 1.5% | 39.921 dB, 0.92% | x1-stab-2pr, g-x1-stab, g-x2-stab |
-| stab | pm_diff, pm_cm1, pm_cm1 with one / two / four slices, pm_cm2 | 87.1, 95.2, 83.4 / 77.2 / 67.2, 83.2 deg | 86.9, 95.2, 83.5 / 77.4 / 67.5, 83.1 deg | g-x1-stab, g-x2-stab |
-| tb | chopped gain, under the static gain | 39.803 dB, 0.44% | 39.888 dB, 0.38% | g-x1-tb, g-x2-tb |
-| tb | supply current | 17.2 uA | 15.5 uA | g-x1-tb, g-x2-tb |
-| headroom | least margin of a slice device | 15.04 mV | not run: no capacitor enters the operating point, so it is ss_hot's 41.2 mV | f-headroom |
-| noise | input noise at 50 kHz | 27.3 and 27.4 nV/rtHz | not run | x1-noise |
-| decision_op | path current, TEST low / largest distance from a rail | 38.9 nA / 14 uV | not run | x1-decision-op-f |
-| trim, 16 seeds | wrong and late decisions | 0 and 0 | not run | g-x1-trim |
-| trim, 16 seeds | offset ratio at the crossing / with the code at 27 C and 1.8 V | 2.89 / 3.05 | not run | g-x1-trim |
-| trim, 16 seeds | worst trimmed offset | 0.42 mV | not run | g-x1-trim |
-
-At X1 the static gain misses its budget by 0.3%; the attempts are in doc/failures.rst, section
-7.10, and the row stands in signoff/pending. The decision path draws 38.9 nA there, above the
-10 nA that its own row holds at the four corners: every node rests within 14 uV of a rail, and
-34.6 nA of it is the off-state leakage of the latch comparator's tail (W 4, L 0.15) at ff and
-125 C, the kit cells drawing the rest (run x1-decision-op). The ripple transient of the trim
-bench runs only at ss_hot, so ripple was not measured at X1.
-
-### 2.3 The latch outside the search
-
-The set-reset stage of the latch is held in reset by arm whenever no search runs. In the system
-bench the last deciding edge is at 1.725 ms, DONE rises at 1.775 ms, and the latch reset at
-1.800 ms, half a trim-clock period after the edge that took the last decision, at every corner
-(ci-6a27d4b). No latch output change was counted there or in the 64 trim searches. The system
-deck at ss_cold, run again with the latch nodes saved (run sys-sscold-latch-arm), kept Q within
-0.25 uV of VSS from 1.801 to 3.1 ms, through 130 chopping edges, where ci-8995cb6 had counted two
-changes at 2.58 and 2.92 ms. The 32 fF hold capacitors on Q and its complement are removed,
-because a search at its own tolerance showed no flip without them (doc/failures.rst, section
-8.3). Note that the system bench's last comparison was 0 at every corner, so the reset cleared
-a 1 only in the trim searches (seed 1 at tt) and in the decision-path bench.
-
-### 2.4 gm1 and the offset table
-
-gm1 is drawn (make layout, layout/gm1.png) and judged by signoff/gm1.toml, which ended SIGNOFF
-PASS in ci-6a27d4b: 58,989 um2, DRC and LVS clean, Gm1 142.5 uS at ss_hot against at least
-125 uS, and its planted layout fault caught. The layout is unchanged since ci-8995cb6, which
-counted 5.26 pF of wiring, 272 devices and 27 ports.
-
-`make mc` ran as mc-452617c on the schematic: 16 seeds at each of tt, ss and ff, each code found
-at 27 C and 1.8 V, with no failed simulation and no wrong or late decision in its 48 searches.
-The next table gives its RMS offsets over the nine supply and temperature conditions.
-
-| process | untrimmed RMS | trimmed RMS | ratio | worst trimmed |
-|---|---|---|---|---|
-| tt | 595.5 to 612.0 uV | 167 to 170 uV | 3.50 to 3.65 | 378 uV (1.98 V, 27 C) |
-| ss | 598.5 to 616.5 uV | 168 to 175 uV | 3.43 to 3.66 | 390 uV (1.62 V, -40 C) |
-| ff | 593.6 to 597.6 uV | 169 to 177 uV | 3.37 to 3.52 | 374 uV (1.98 V, 27 C) |
-
-### 2.5 The model against the transistors
-
-The model bench runs on the trim bench's own deck at tt for CI's 16 seeds. From closed-loop
-operating points it takes each slice's offset alone and its gm (from a 10 nA injection between
-the first-stage outputs), and from a trim-mode sweep and a clocked ramp the comparator's
-threshold at O1. It then runs the search in the model. The next table gives the codes of each
-seed in ci-6a27d4b, with the trim bench's code of the same seed beside them, and the trimmed
-offset that the model predicts beside the trim bench's (gm1 extracted).
-
-| seed | untrimmed | model code | ideal code | transistor code (model bench) | trim bench code | model trimmed | trim bench trimmed |
-|---|---|---|---|---|---|---|---|
-| 1 | -63.0 uV | 235 | 235 | 27 | 27 | 66.4 uV | 137.0 uV |
-| 2 | +44.2 uV | 71 | 71 | 71 | 71 | 98.9 uV | 125.7 uV |
-| 3 | -590.6 uV | 84 | 84 | 84 | 84 | 248.9 uV | 227.7 uV |
-| 4 | -684.4 uV | 3 | 3 | 3 | 3 | 146.3 uV | 147.7 uV |
-| 5 | +892.5 uV | 233 | 233 | 233 | 233 | 121.7 uV | 117.0 uV |
-| 6 | +969.6 uV | 118 | 118 | 118 | 118 | 206.8 uV | 203.5 uV |
-| 7 | -619.4 uV | 85 | 85 | 85 | 85 | 112.1 uV | 138.1 uV |
-| 8 | -162.4 uV | 32 | 32 | 32 | 32 | 186.0 uV | 183.8 uV |
-| 9 | +379.6 uV | 243 | 243 | 243 | 243 | 27.5 uV | 23.5 uV |
-| 10 | -436.9 uV | 46 | 46 | 46 | 46 | 207.2 uV | 196.0 uV |
-| 11 | +549.7 uV | 201 | 201 | 73 | 73 | 387.4 uV | 398.3 uV |
-| 12 | -129.6 uV | 252 | 252 | 252 | 252 | 73.1 uV | 105.0 uV |
-| 13 | +386.5 uV | 245 | 245 | 245 | 245 | 263.8 uV | 256.0 uV |
-| 14 | +1139.7 uV | 18 | 18 | 18 | 18 | 209.8 uV | 207.6 uV |
-| 15 | +247.7 uV | 240 | 240 | 240 | 240 | 168.9 uV | 165.7 uV |
-| 16 | +400.5 uV | 75 | 75 | 75 | 75 | 121.3 uV | 112.2 uV |
-
-The model's code is the transistor code in 14 of 16 seeds, and the model's ratio, 3.080,
-is within 1.4% of the trim bench's 3.038. The comparator's threshold referred to the gm1 input
-is -2.8 to +3.3 uV, so the model's code and the ideal code agree in every seed, and no search
-decision went against v(O1P,O1N) less the measured threshold beyond its 79 uV resolution at O1.
-The two seeds that differ were decided on a group whose slice offsets, measured alone in closed
-loop, add to within some tens of microvolts: in seed 1 the last quad read -0.67 mV at O1 against
-a predicted -26 mV, and in seed 11 slice 7 read +2.76 mV against a threshold of +3.64 mV and a
-predicted +3.85 mV. The slices' offsets in trim mode, with vg shorted and the loop open, differ
-from those in closed loop by that much, which the model does not carry.
-
-`make model N=20000` (run make-model-6a27d4b) draws 20000 amplifiers from the block runs of
-model/tables/tt.txt, made at commit a884450 (run model-16-a884450), with a slice sigma of
-1.68 mV and a Gm1 of 168.5 uS. The next table gives its figures, all from the model.
-
-| figure | model |
-|---|---|
-| untrimmed / trimmed RMS offset | 609 / 149 uV |
-| ratio, with the measured comparator / an ideal one | 4.10 / 4.10 |
-| 16-seed sets: median ratio, 5th and 95th percentile | 4.16, 2.76, 6.42 |
-| 16-seed sets under 2.5 / under 4 | 2.1% / 44% |
-| CI's seed set, its ratio and percentile | 3.08, 12th |
-| worst trimmed offset over 20000 / 99.9th percentile | 780 / 611 uV |
-| ripple of the worst trimmed offset, Gm1 and Cm at tt | 32.9 mV |
-| input noise at 50 kHz (.noise estimate, choppers static, ss_hot) | 29.2 nV/rtHz |
-
-The logic bench, the flow and the logic fault are not built yet. They stand in
-signoff/pending with their reasons, as do the open items of the crossings and the CI time.
+| logic testbench and its boundary netlist | rtl/tb/*.sv, benches/logic.py, benches/boundary.py | SystemVerilog, Icarus |
+| OpenROAD flow of trim_ctrl | flow/flow.sh, flow/config.mk, flow/constraint.sdc, flow/trim_ctrl.png | ORFS on sky130hd |
+| error and noise model | model/*.py, model/tables/tt.txt (generated by model/collect.py) | Python |
+| datasheet generator | datasheet/*.py (make datasheet), doc/datasheet/ (generated) | Python |
 
 ## 3. Use
 
-The project needs ngspice 45, xschem, Verilator, Icarus Verilog, Python 3 with numpy and pytest,
-the SKY130 kit (sky130A) under `$PDK_ROOT`, and the sign-off tool `signoff`. Only `SIGNOFF PASS`,
-the last line of a `signoff run`, is signed off; `SIGNOFF OPEN` means that all that failed is on
-the pending list.
+The project needs ngspice 45, xschem, Magic, Verilator, Icarus Verilog, Yosys, OpenROAD with
+OpenROAD-flow-scripts under `$FLOW_HOME`, Python 3 with numpy and pytest (matplotlib for the
+datasheet's plots), the SKY130 kit (sky130A) under `$PDK_ROOT`, and `signoff`. `.ci/run` runs
+`make test` from a clean clone.
 
 | command | what it does |
 |---|---|
 | `make tb CORNER=ss VDD=1.62 TEMP=125` | closed-loop testbench, 1 mV at 500 Hz through 350 ohm; prints gain, ripple and supply current |
-| `make trim SEED=7 CORNER=tt` | production trim on transistors through the cosimulated logic; prints the offsets before and after trim, then FLP[7:0] to fuse in binary (FLP7 first) and hexadecimal, then the diagnosis figures |
-| `make model N=20000` | the error and noise model on the block runs of model/tables/tt.txt (TABLE= another): population ratio, sets of 16 seeds, worst trimmed offset, ripple, noise and the codes of the table's seeds |
-| `make mc` | the production trim of seeds 1 to 16 at tt, ss and ff, each code found at 27 C and 1.8 V; prints the untrimmed and trimmed offset table at 1.62, 1.8 and 1.98 V and -40, 27 and 125 C |
-| `make test` | builds netlists and the cosimulation library, runs the project's tests and `signoff run signoff/hammer_slice.toml`, and prints signoff/pending |
-| `make datasheet RUN_NAME=NAME` | rebuilds the tables and plots of doc/datasheet.rst from the sign-off folder SIGNOFF_DIR (build/signoff, holding hammer_slice/ and gm1/) of the run NAME, with a short .ac sweep of the static loop on that run's stab decks |
-| `make distortion` | closed loop with 2 mV at 500 Hz and 2 kHz at the four corners, gm1 extracted, through `signoff sim` of benches/distortion.toml; writes the THD table doc/datasheet/distortion.rst |
+| `make trim SEED=7 CORNER=tt` | production trim on transistors through the cosimulated logic; prints the offsets before and after trim, FLP[7:0] to fuse in binary (FLP7 first) and hexadecimal, then the diagnosis figures |
+| `make mc` | the trim of seeds 1 to 16 at tt, ss and ff, each code found at 27 C and 1.8 V; prints the untrimmed and trimmed offset table at three supplies and three temperatures (MC_JOBS, MC_CORNERS, MC_SEEDS) |
+| `make model N=20000` | the error and noise model on the block runs of model/tables/tt.txt |
+| `make layout`, `make layout-png` | draws gm1 with Magic into build/layout, and its picture |
+| `make logic` | the logic testbench in Icarus; prints failures, cases and unknown outputs after reset |
+| `make flow` | trim_ctrl through ORFS into build/flow, then its timing at the slow and fast Liberty views |
+| `make test` | netlists, cosimulation library, layout, the project's tests, then `signoff run` of both configurations, and prints signoff/pending |
+| `make datasheet RUN_NAME=NAME` | rebuilds the tables and plots of doc/datasheet.rst from the sign-off folder SIGNOFF_DIR (build/signoff, as `make test` leaves it) of run NAME |
+| `make distortion` | closed loop with 2 mV at 500 Hz and 2 kHz at the four corners, outside CI; writes doc/datasheet/distortion.rst |
 
-`make trim` also takes `VDD` and `TEMP`, at which the offsets are read after the trim at 27 C
-and 1.8 V. On seed 7 at tt (run trim-tt-seed7-report, schematic) it prints:
+`make datasheet` needs the outputs of a whole sign-off run, so on a fresh clone it follows
+`make test`. On seed 7 at tt (run trim-tt-seed7-report, schematic) `make trim` prints:
 
 ```
 first-stage offset at 1.8 V and 27 C, FLP = 0       -0.5046 mV
@@ -260,91 +118,39 @@ first-stage offset at 1.8 V and 27 C, trimmed       -0.2347 mV
 FLP[7:0] to fuse, FLP7 first               01001011  (0x4B)
 ```
 
-model/tables/tt.txt holds the model bench's block runs of the 16 seeds at tt and the noise
-bench's figure at ss_hot. It is generated by `python3 -m model.collect --run FOLDER`, where
-FOLDER holds a sign-off run's spec/model and spec/noise folders, and its header names the run.
+## 4. CI time
 
-`make mc` is not part of `make test`. It writes each seed's decks and the table into
-build/mc/MC_RUN, named after the commit unless MC_RUN is given. MC_JOBS sets how many
-simulations run at a time (2), and MC_CORNERS and MC_SEEDS shorten the run, as in
-`make mc MC_CORNERS=tt MC_SEEDS="1 2"`. A failed simulation stands in the table as failed, with
-its reason below the table, and makes the command exit non-zero.
-
-## 4. Recorded runs
-
-Each figure quoted in the project's documents comes from one of the runs in the next table.
-
-| run | what was run | date |
-|---|---|---|
-| ci-6a27d4b | `.ci/run` in a fresh clone of commit 6a27d4b with an empty HOME: `make test`, which runs `make layout`, the tests, `signoff run signoff/gm1.toml` (SIGNOFF PASS) and `signoff run signoff/hammer_slice.toml` (SIGNOFF OPEN, only the logic and flow rows open), every bench at every corner with gm1 extracted, 16 seeds per corner in the trim bench and 16 at tt in the model bench, and the three planted faults: exit 0 in 23.1 minutes (1389 s) | 2026-12-24 |
-| distortion-e312f2d | `make distortion` at commit e312f2d: `signoff sim -j 3 benches/distortion.toml distortion --at fsig=500,2000`, the closed loop with 2 mV at 500 Hz and 2 kHz at the four corners, gm1 extracted, 0.5 ms of settling: all eight cases ran, 416 to 743 s each and 27.4 minutes in all | 2026-12-24 |
-| distortion-settle-0.2ms | the same before commit e312f2d with 0.2 ms of settling, stopped after tt at both frequencies and ss_hot at 500 Hz, whose start-up read as harmonics | 2026-12-24 |
-| make-model-6a27d4b | `make model N=20000` at commit 6a27d4b on model/tables/tt.txt, the block runs of model-16-a884450 | 2026-12-24 |
-| model-16-a884450 | `signoff sim -j 6 signoff/hammer_slice.toml model --corner tt --samples 16` and `signoff sim -j 1 ... noise --corner ss_hot` at commit a884450, gm1 extracted, collected into model/tables/tt.txt | 2026-12-24 |
-| model-16-bf88456, trim-16-bf88456 | the model bench and the trim bench, 16 samples each at tt, at commit bf88456 (before the latch reset of 789c7a4 was merged), gm1 extracted | 2026-12-24 |
-| sys-tt, sys-sshot, sys-sscold, sys-ffcold | `signoff sim -j 1 ... system --corner NAME` at commit 789c7a4 (latch reset from arm, no hold capacitors), gm1 extracted | 2026-12-24 |
-| sys-sscold-latch-arm | the deck of sys-sscold run again with the latch nodes saved | 2026-12-24 |
-| trim-tt-nocap, trim-tt-nocap-latch | `signoff sim -j 1 ... trim --corner tt --samples 2` without the hold capacitors, before the measurement read the latch reset; its two search decks again with the latch nodes saved | 2026-12-24 |
-| trim-tt-final, trim-ffcold, trim-sscold, trim-sshot | `signoff sim -j 1 ... trim --corner NAME --samples 2` at commit 789c7a4, gm1 extracted | 2026-12-24 |
-| decop-tt-1, decop-ff-wave, decop-final | decision_op at tt with the default truncation tolerance, at ff_cold with trapezoidal integration and waveforms saved, and the final deck at the four corners (789c7a4) | 2026-12-24 |
-| rm-sshot, rm-fault-sshot | `signoff sim -j 1 ... ripple_model --corner ss_hot` at commit d646b22, and in a copy with tests/faults/miller_units.patch applied | 2026-12-24 |
-| stab-ff-miller | `signoff sim -j 1 ... stab --corner ff_cold` at commit a99cdf2 with both Miller capacitors at MF = 2, gm1 extracted | 2026-12-24 |
-| trim-tt-seed7-report | `make trim SEED=7 CORNER=tt` at commit a99cdf2 with the report of d646b22, on the schematic, and again with `make model N=20000` in the clone of ci-6a27d4b, where both printed the same figures | 2026-12-24 |
-| ci-9ec685a | `.ci/run` in a fresh clone of commit 9ec685a with an empty HOME, after the review's changes to comments, the trim-clock generator's form and its tests: exit 0 in 27.1 minutes (1628 s), every row value identical to ci-8995cb6, and late_decisions = 2 again in the system bench at ss_cold | 2026-12-24 |
-| ci-8995cb6 | `.ci/run` in a fresh clone of commit 8995cb6 with an empty HOME: `make test`, which runs `make layout`, `signoff run signoff/gm1.toml` and `signoff run signoff/hammer_slice.toml`, every bench at every corner with gm1 extracted, 16 seeds per corner in the trim bench | 2026-12-24 |
-| ci-0f17ae7 | `.ci/run` in a fresh clone of commit 0f17ae7 with an empty HOME: `make test`, which runs `make layout`, `signoff run signoff/gm1.toml` and `signoff run signoff/hammer_slice.toml`, every bench at every corner with gm1 extracted, 16 seeds per corner in the trim bench | 2026-12-23 |
-| ci-ee4c0cf | `.ci/run` in a fresh clone of commit ee4c0cf with an empty HOME: `make test`, which runs `signoff run signoff/hammer_slice.toml`, every bench at every corner, 16 seeds per corner in the trim bench | 2026-12-23 |
-| signoff-7239df6 | `make test` at commit 7239df6, where the trim bench still ran without the kit's compatibility mode (doc/failures.rst, section 6.3) | 2026-12-23 |
-| gmin-seed12 | at commit 7239df6, the two offset decks of the trim bench for seed 12 at tt, run again at gmin 1e-12, 1e-15 and 1e-18 | 2026-12-23 |
-| ripple-flp0-seed12 | at commit 7239df6, the ripple deck of the trim bench for seed 12 at tt, run again with every FLP at 0 | 2026-12-23 |
-| static-gain | the noise bench at tt and ss_cold, run again as an AC analysis at 500 Hz | 2026-12-23 |
-| block benches | first-cut benches of each leaf cell at the four corners, kept only in scratch folders, not in the repository | 2026-12-23 |
-| redraw-netgen | netgen matching of each hand-drawn leaf schematic against the netlist of its first cut, in a scratch folder | 2026-12-23 |
-| trim-tt-seed3, trim-tt-seed7 | `make trim CORNER=tt SEED=3` and `SEED=7` on the schematic, with the latch of the first-cut review | 2026-12-23 |
-| search-ss-seed6 | the search deck of `make trim CORNER=ss VDD=1.62 TEMP=125 SEED=6`, the trim condition of ss_hot, run with and without the resolved trim-clock edges (doc/failures.rst, section 7.6) | 2026-12-23 |
-| trim-ss_hot-seed6 | `make trim CORNER=ss VDD=1.62 TEMP=125 SEED=6` on the schematic with the lvt cascodes | 2026-12-23 |
-| headroom-extracted | `signoff sim signoff/hammer_slice.toml headroom` at the four corners and at ff, 1.62 V, 125 C, gm1 extracted, for four widths of MPCR | 2026-12-23 |
-| mc-short-tt | `make mc MC_CORNERS=tt MC_SEEDS="1 2"` on the schematic, before the bias change of the headroom fix | 2026-12-23 |
-| x2-stab-f8b4cbe | the stab deck of `signoff sim signoff/hammer_slice.toml stab --corner ss_hot` at commit f8b4cbe, run by hand with the kit's cap-low files in place of cap-high (X2: ss, 1.62 V, 125 C, res high, cap low), gm1 extracted | 2026-12-23 |
-| x2-diag | the deck of x2-stab-f8b4cbe with two pseudo-resistor pairs in series, and with the pseudo-resistors replaced by 1e12 ohm | 2026-12-23 |
-| x2-stab-2pr | the X2 stab deck, made as x2-stab-f8b4cbe, at commit a882605 (two pairs) | 2026-12-24 |
-| w-stab, w-tb-sscold | `signoff sim ... stab` at tt, ss_hot, ss_cold and ff_cold, and tb at ss_cold, at commit a882605, gm1 extracted | 2026-12-24 |
-| x1-stab-2pr | `signoff sim -j 1 signoff/hammer_slice.toml stab --corner ff_cold --at vdd=1.62 --at temp=125` (X1: ff, 1.62 V, 125 C, res low, cap low) at a882605 and again at 75e63a0, gm1 extracted | 2026-12-24 |
-| x1-cm1-op | operating points of the X1 stab deck in normal mode and in trim mode with one slice, gm1 from its schematic, with and without the pull-downs of the disabled slices | 2026-12-24 |
-| x1-gain-diag | the X1 stab deck of x1-stab-2pr, changed one thing at a time in its netlist: 27 C and 85 C, reset switches removed, pseudo-resistors of 1e12 ohm, L = 1, three, four, six and eight pairs, and four pairs with Cm at MF 18 and 16 | 2026-12-24 |
-| pr4-diag | the stab decks of w-stab and x2-stab-2pr with four pseudo-resistor pairs in their netlists | 2026-12-24 |
-| x1-decision-op | `signoff sim ... decision_op` at X1, and its deck again with each cell on its own supply | 2026-12-24 |
-| x1-trim-repeat | `signoff sim -j 2 ... trim` at X1 at commit d06c3e6, stopped after eight samples | 2026-12-24 |
-| x1-search-s2 | the search deck of sample 2 of x1-trim-repeat with the comparator's nodes saved, with the repeated trim clock and with the clock written out | 2026-12-24 |
-| mc-75e63a0, mc-cb3a2ec | `make mc MC_JOBS=4`, stopped: the first after 44 seeds (repeated trim clock), the second after 15 tt seeds (four pseudo-resistor pairs) | 2026-12-24 |
-| f-headroom | `signoff sim -j 1 ... headroom --corner ff_cold` at commit 24df834 (the corner and X1), gm1 extracted | 2026-12-24 |
-| g-x1-stab, g-x1-tb, g-x1-trim, g-sshot, g-x2-stab, g-x2-tb | at commit 452617c, gm1 extracted: at X1 `signoff sim -j 1` of stab and tb, and `signoff sim -j 2 ... trim` (16 seeds); at ss_hot stab and tb; at X2 the stab and tb decks of ss_hot, run by hand with the cap-low files | 2026-12-24 |
-| x1-noise, x1-decision-op-f | `signoff sim -j 1 ... noise` at X1 at commit a882605 (two pairs, before the slice pull-downs) and at cb3a2ec (four pairs, with them); decision_op at X1 at cb3a2ec, whose decision path is that of 452617c | 2026-12-24 |
-| mc-452617c | `make mc MC_JOBS=4` at commit 452617c, on the schematic: 16 seeds at tt, ss and ff, each code found at 27 C and 1.8 V, offsets at nine supply and temperature conditions | 2026-12-24 |
-| sys-sscold-latch | the system deck of ci-8995cb6 at ss_cold, run again with the latch clock, reset, set-reset inputs and gate inputs saved | 2026-12-24 |
-| ci-sshot-s11-latch | the search deck of ss_hot seed 11 from ci-8995cb6, run again with OUTP, OUTN, the latch clock and both set-reset inputs saved | 2026-12-24 |
-
-The next table gives the wall time of each bench in ci-6a27d4b, with eight runs in parallel on
-eight cores, against the budgets of the first-cut review (F4), taken from the times of the files
-in each run folder, from its deck to its last output. The whole of `.ci/run` took 23.1 minutes
-(1389 s), inside the aim of 30, with the model bench and three fault reruns in it. The trim, tb
-and system budgets are not met at every corner and stay in signoff/pending.
+The next table gives the wall time of each bench in run ci-ed7a9cb, with eight runs in parallel
+on eight cores, from its deck to its last output, against the per-run budgets of the design
+review (F4). The whole of `.ci/run` took 30.0 minutes (1802 s), 2 s over the aim of 30
+minutes.
 
 | bench | tt | ss_hot | ss_cold | ff_cold | budget |
 |---|---|---|---|---|---|
-| trim, slowest of 16 seeds | 79 s | 136 s (with the ripple transient) | 91 s | 100 s | 90 s |
-| model, slowest of 16 seeds | 175 s | | | | |
-| tb | 126 s | 130 s | 129 s | 234 s | 180 s |
-| system | 239 s | 220 s | 235 s | 408 s | 300 s |
-| stab | 28 s | 56 s | 43 s | 37 s | |
-| headroom | 11 s | 9 s | 14 s | 13 s (7 s at 1.62 V, 125 C) | |
-| noise | | 8 s | | | |
-| ripple_model | | 2 s | | | |
-| decision_op | 3 s | 3 s | 3 s | 3 s | |
+| trim, slowest of 16 seeds | 109 s | 156 s (with the ripple transient) | 135 s | 135 s | 90 s |
+| model, slowest of 16 seeds | 213 s | | | | |
+| tb | 199 s | 207 s | 180 s | 316 s | 180 s |
+| system | 363 s | 379 s | 291 s | 504 s | 300 s |
+| stab | 29 s | 61 s | 46 s | 40 s | |
+| headroom | 13 s | 10 s | 16 s | 14 s (8 s at 1.62 V, 125 C) | |
+| noise, ripple_model, decision_op | | 11 s, 2 s, 3 s | 3 s | 3 s | |
+| logic, flow (no corner) | 1 s, 125 s | | | | |
 
-The fault reruns took 59 s (feedback_polarity, stab at the four corners), 6 s (miller_units,
-ripple_model at ss_hot) and 6 s (island_well_vdd, in signoff/gm1.toml).
+The fault reruns took 7 s (island_well_vdd, in signoff/gm1.toml), 103 s (feedback_polarity,
+stab at the four corners), 5 s (miller_units, ripple_model at ss_hot) and 1 s (pair_order,
+logic). The signoff run of hammer_slice took 1654 s for its rows and 104 s for its faults.
+The same decks ran about a quarter slower than in ci-6a27d4b (23.1 minutes), where one trim run
+at tt took 75 s against 94 s here, so the host's speed moves the total by minutes. The budgets
+of the trim, tb and system runs are not met and stay in signoff/pending with the CI time
+(doc/failures.rst, sections 7.9 and 9.3).
 
-The drawn gm1 brings 5 pF of wiring and coupling capacitance into every bench, and the trim
-search runs at the tight truncation tolerance that the decision path needs (doc/failures.rst,
-sections 7.5 to 7.7 and 7.9).
+## 5. Documents
+
+| document | contents |
+|---|---|
+| doc/datasheet.rst | description, pins, modes, electrical characteristics, production test, model, layout, distortion |
+| doc/verification.rst | gain budget, crossings, the latch outside the search, offset table over supply and temperature, the model over a population |
+| doc/design_review.rst | the faults found in the plan and in each review, their fixes and the runs that cover them |
+| doc/failures.rst | each design failure with its cause and fix, and the attempts at rows still open |
+| doc/runs.rst | every run that a document quotes |
+| signoff/pending | the items still open, printed by every CI run |
