@@ -281,9 +281,9 @@ next table lists the findings F10 to F16 and what covers each. The runs are list
        added to the decks of ci-6a27d4b unchanged. Three attempts at the operating points, which
        take most of the offset, stab and model decks, gave no lasting saving
        (doc/failures.rst, section 9.3).
-     - Run ci-ed7a9cb: .ci/run took 30.0 minutes (1802 s), 2 s over the aim, with every
-       figure equal to ci-6a27d4b's and its decks a quarter slower. The README's table of
-       bench and fault wall times, and the item ci-time in signoff/pending, which stays open.
+     - Run ci-63844fd: .ci/run took 22.7 minutes (1360 s), inside the aim, with the README's
+       table of bench and fault wall times. The same decks took 30.0 minutes in ci-ed7a9cb on
+       a slower host. The per-run budgets of F4 stay open as bench-time in signoff/pending.
    * - F13
      - make trim printed the code as a decimal among eighteen figures.
      - minor

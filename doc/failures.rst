@@ -581,5 +581,6 @@ at ss_hot follow.
 3. A fixed ladder of ten gmin steps, and source stepping alone, took 48170 and 39358 iterations
    against 24545. Rejected.
 
-The bench budgets of the first-cut review stay unmet, and the CI time stays open in
-signoff/pending.
+The next clean-clone run, ci-63844fd, with the same decks and figures, took 22.7 minutes
+(1360 s), inside the aim. The per-run budgets of the first-cut review stay unmet there (trim up
+to 119 s, tb up to 204 s and system up to 360 s), and stay open in signoff/pending.

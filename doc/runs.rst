@@ -15,6 +15,20 @@ The runs are listed in the next table, newest first.
    * - Run
      - What was run
      - Date
+   * - ci-63844fd
+     - ``.ci/run`` in a fresh clone of commit 63844fd with an empty HOME, as ci-ed7a9cb: SIGNOFF
+       PASS on both configurations, every figure equal to ci-ed7a9cb, the four planted faults
+       caught: exit 0 in 22.7 minutes (1360 s). Then, in the same clone with an empty HOME, each
+       exiting 0: ``make logic`` (0 failures, 128 cases), ``make model N=20000`` (ratio 4.10),
+       ``make layout``, ``make flow`` (114 s, the slacks of the flow bench), ``make tb CORNER=ss
+       VDD=1.62 TEMP=125`` (39.90 dB, 15.5 uA, schematic), ``make trim SEED=7 CORNER=tt``
+       (01001011, 0x4B), ``make mc MC_CORNERS=tt MC_SEEDS=1`` (code 253, no wrong or late decision)
+       and ``make datasheet RUN_NAME=ci-63844fd`` (the committed tables)
+     - 2026-12-24
+   * - datasheet-ci-63844fd
+     - ``make datasheet SIGNOFF_DIR=build/runs/ci-63844fd RUN_NAME=ci-63844fd``, the committed
+       tables and plots of doc/datasheet.rst
+     - 2026-12-24
    * - ci-ed7a9cb
      - ``.ci/run`` in a fresh clone of commit ed7a9cb with an empty HOME: ``make test``, which runs
        ``make layout``, the tests, ``signoff run signoff/gm1.toml`` (SIGNOFF PASS) and ``signoff
