@@ -16,7 +16,7 @@ SPEC.loader.exec_module(bench)
 
 SLOW = (CASES / "flow_timing_slow.rpt").read_text()
 ROUTE_97 = (CASES / "route_drc_97.rpt").read_text()
-ROUTE_97_LOG = (CASES / "route_drc_97.log").read_text()
+ROUTE_97_LOG = (CASES / "route_log_97.txt").read_text()
 
 
 def report(setup, hold, corner="slow", liberty="sky130_fd_sc_hd__ss_100C_1v60.lib"):
@@ -143,7 +143,7 @@ def test_bench_exits_nonzero_without_reports(tmp_path, capsys):
 
 
 def test_known_size():
-    cells, area = bench.size((CASES / "flow_final_report.log").read_text())
+    cells, area = bench.size((CASES / "flow_final_report.txt").read_text())
     assert cells == 344
     assert area == pytest.approx(3652)
 
