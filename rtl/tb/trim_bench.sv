@@ -29,6 +29,17 @@ module trim_bench;
   localparam int      ASSERT_RESET    = 2;
   localparam int      STOP_CLOCK      = 3;
 
+  // Mode changes in turn, and those that land in the read-out
+  localparam bit [5:0] READOUT_CHANGES = 6'b110100;
+
+  function automatic int mode_change(input int index);
+    case (index)
+      0, 5:    mode_change = DROP_TEST;
+      1, 2:    mode_change = ASSERT_RESET;
+      default: mode_change = STOP_CLOCK;
+    endcase
+  endfunction
+
   // --------------------------------------------------------------------------
   // Pins and the device
   // --------------------------------------------------------------------------
@@ -530,6 +541,9 @@ module trim_bench;
   // Sequence
   // --------------------------------------------------------------------------
   initial begin
+    int interruption;
+    bit in_readout;
+
     // Power-up with RST_N low and the clock stopped
     #(SETTLE);
     expect_reset("TEST low");
@@ -568,32 +582,13 @@ module trim_bench;
     // Mode changes, each on a part of its own
     for (int part = 0; part < 24; part++) begin
       draw_offsets(THRESHOLD_SIGMA);
-      case (part % 6)
-        0: begin
-          where = $sformatf("TEST dropped in search %0d", part);
-          interrupted_part(DROP_TEST, $dist_uniform(seed, 1, DONE_EDGE - 1), part % 4 < 2);
-        end
-        1: begin
-          where = $sformatf("RST_N in search %0d", part);
-          interrupted_part(ASSERT_RESET, $dist_uniform(seed, 1, DONE_EDGE - 1), part % 4 < 2);
-        end
-        2: begin
-          where = $sformatf("RST_N in read-out %0d", part);
-          interrupted_part(ASSERT_RESET, $dist_uniform(seed, DONE_EDGE, LAST_EDGE), part % 4 < 2);
-        end
-        3: begin
-          where = $sformatf("clock stopped in search %0d", part);
-          interrupted_part(STOP_CLOCK, $dist_uniform(seed, 1, DONE_EDGE - 1), part % 4 < 2);
-        end
-        4: begin
-          where = $sformatf("clock stopped in read-out %0d", part);
-          interrupted_part(STOP_CLOCK, $dist_uniform(seed, DONE_EDGE, LAST_EDGE), part % 4 < 2);
-        end
-        default: begin
-          where = $sformatf("TEST dropped in read-out %0d", part);
-          interrupted_part(DROP_TEST, $dist_uniform(seed, DONE_EDGE, LAST_EDGE), part % 4 < 2);
-        end
-      endcase
+      interruption = mode_change(part % 6);
+      in_readout   = READOUT_CHANGES[part % 6];
+      where = $sformatf("%s in %s %0d", interruption == DROP_TEST ? "TEST dropped" :
+                        interruption == ASSERT_RESET ? "RST_N" : "clock stopped",
+                        in_readout ? "read-out" : "search", part);
+      interrupted_part(interruption, in_readout ? $dist_uniform(seed, DONE_EDGE, LAST_EDGE)
+                                                : $dist_uniform(seed, 1, DONE_EDGE - 1), part % 4 < 2);
     end
 
     // RST_N in normal mode
