@@ -5,7 +5,11 @@ import csv
 import json
 import math
 import re
+import sys
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import trim  # noqa: E402
 
 
 class SourceError(Exception):
@@ -59,23 +63,15 @@ def read_report(path):
     return report
 
 
-def read_printed(path, names=()):
-    """The name = value lines among a log's lines, which must hold every name asked for."""
+def read_printed(path, names):
+    """The last value printed as name = number for each name, as the benches read their own logs."""
     path = Path(path)
     if not path.is_file():
         raise SourceError(f"{path}: no such file")
-    found = {}
-    for line in path.read_text(errors="replace").splitlines():
-        match = re.fullmatch(r"\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*", line)
-        if match:
-            try:
-                found[match.group(1)] = float(match.group(2))
-            except ValueError:
-                raise SourceError(f"{path}: {line.strip()[:60]!r} is not a number") from None
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise SourceError(f"{path}: no {', '.join(missing)}")
-    return found
+    try:
+        return trim.values(path.read_text(errors="replace"), names)
+    except trim.TrimError as error:
+        raise SourceError(f"{path}: {error}") from None
 
 
 # ----------------------------------------------------------------------------

@@ -57,7 +57,7 @@ def test_missing_values_fail(tmp_path):
 def test_printed_figures_need_every_name(tmp_path):
     (tmp_path / "post.log").write_text("Note: a line of ngspice\ngain_static_db = 39.9376\n")
     assert sources.read_printed(tmp_path / "post.log", ("gain_static_db",)) == {"gain_static_db": 39.9376}
-    with pytest.raises(SourceError, match="no fc_diff_hz"):
+    with pytest.raises(SourceError, match="no value for fc_diff_hz"):
         sources.read_printed(tmp_path / "post.log", ("gain_static_db", "fc_diff_hz"))
 
 
