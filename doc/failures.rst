@@ -584,3 +584,24 @@ at ss_hot follow.
 The next clean-clone run, ci-63844fd, with the same decks and figures, took 22.7 minutes
 (1360 s), inside the aim. The per-run budgets of the first-cut review stay unmet there (trim up
 to 119 s, tb up to 204 s and system up to 360 s), and stay open in signoff/pending.
+
+9.4 The distortion bench read its own start-up as harmonics
+------------------------------------------------------------
+
+The first distortion runs started their window after the testbench's 0.2 ms of settling. At
+ss_hot and 500 Hz the output still carried about 0.1 mV of its start from RESET there, which the
+fit read as a second harmonic of -85 dBc against -108 dBc with the window after 0.5 ms. The
+runs were stopped after three cases (run distortion-settle-0.2ms), and the bench settles for
+0.5 ms.
+
+9.5 The tools around the logic bench and the flow
+-------------------------------------------------
+
+1. Icarus returned an unknown value from ``$isunknown`` after its first call inside an automatic
+   function, for inputs that were known. The reset test counts unknown bits with a reduction
+   instead, and gives the same figures under Icarus 12 and 13.
+2. ORFS run with ``make -C $FLOW_HOME`` wrote its RCX output into the installed flow folder,
+   which is read-only. flow/flow.sh runs the flow's Makefile from its own work folder.
+3. A clean route leaves an empty DRC report, which cannot be told from a report that was never
+   written. The flow bench also reads the router's last violation count in its log and fails
+   where that line is missing or disagrees with the report.

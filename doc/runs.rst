@@ -15,6 +15,10 @@ The runs are listed in the next table, newest first.
    * - Run
      - What was run
      - Date
+   * - trim-sshot-s11-latch
+     - the search deck of seed 11 at ss_hot from ci-63844fd, run alone with v(OUTP,OUTN), the latch
+       clock and the latch's setb and resetb saved besides its own nodes (52 s)
+     - 2026-12-24
    * - ci-63844fd
      - ``.ci/run`` in a fresh clone of commit 63844fd with an empty HOME, as ci-ed7a9cb: SIGNOFF
        PASS on both configurations, every figure equal to ci-ed7a9cb, the four planted faults

@@ -187,3 +187,18 @@ model/tables/tt.txt, made at commit a884450 (run model-16-a884450), with a slice
      - 32.9 mV
    * - input noise at 50 kHz (.noise estimate, choppers static, ss_hot)
      - 29.2 nV/rtHz
+
+6. One search read from its waveforms
+=====================================
+
+The search deck of seed 11 at ss_hot from ci-63844fd, the seed with the worst trimmed offset,
+was run again with the comparator's inputs, clock and set-reset nodes saved (run
+trim-sshot-s11-latch). The latch clock rose 14 times, 3 ns after the rising trim-clock edges at
+125 us and every 100 us after. At each of them one of setb and resetb fell, Q followed within a
+few nanoseconds, and Q held its level until the next rising edge, where trim_ctrl takes it. It
+changed at no other time. Every decision agreed with the sign of v(OUTP,OUTN), which was between
+0.58 and 1.45 V in magnitude in 12 comparisons. The other two, comparisons 7 and 13, had
+v(O1P,O1N) of +1.35 and +4.06 mV against -230 and -44 mV at the comparator, and were decided 0
+by gm2's own offset, inside the band of 20 mV in which the trim bench counts no wrong decision.
+The latch reset was released at 50 us and asserted again at 1500 us, half a period after the
+edge that took the last decision.

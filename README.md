@@ -37,22 +37,22 @@ why signoff prints "met on the schematic". The items still open are in signoff/p
 The next table gives the worst figure of each binding row over the corners, then the main
 function, the model, the logic and the stretch rows. doc/datasheet.rst gives every row.
 
-| row | limit | worst figure | where | view |
-|---|---|---|---|---|
-| 1. offset ratio, untrimmed to trimmed RMS, 16 seeds | at least 2.5 | 2.95 (tt 3.04, ss_cold 2.96, ff_cold 3.05) | ss_hot | gm1 extracted |
-| 2. worst trimmed first-stage offset, 16 seeds | at most 2 mV | 0.429 mV | ss_hot, seed 11 | gm1 extracted |
-| 3. output ripple at fchop, worst of 16 trimmed seeds | at most 100 mV | 18.2 mV | ss_hot, seed 11 | gm1 extracted |
-| 4. closed-loop gain at 500 Hz | 39.6 to 40.4 dB | 39.84 dB (tt 39.92, ss_hot 39.87, ff_cold 39.94) | ss_cold | gm1 extracted |
-| 5. phase margin, differential / cmfb1 / cmfb2 loop | at least 50 deg | 87.0 / 60.9 / 82.6 deg | ss_hot / ss_cold / ss_cold | gm1 extracted |
-| 5. phase margin, cmfb1 in trim, one / two / four slices | at least 50 deg | 82.6 / 75.4 / 62.6 deg | ss_cold | gm1 extracted |
-| 6. input noise at 50 kHz | at most 45 nV/rtHz | 29.2 nV/rtHz | ss_hot | .noise estimate, choppers static |
-| 7. supply current | at most 20 uA | 15.6 uA | tt | gm1 extracted |
-| function, gain after power-up and the on-chip trim | 39.6 to 40.4 dB | 39.84 dB (tt 39.92) | ss_cold | gm1 extracted |
-| decisions against v(O1P,O1N), or late, in 64 searches and 4 power-ups | 0 | 0 | every corner | gm1 extracted |
-| model ratio against the transistors at tt | within 20% | 1.4% (model 3.080, transistors 3.038) | tt | model on block runs |
-| logic bench failures / cases / unknown outputs after reset | 0 / at least 100 / 0 | 0 / 128 / 0 | no corner | RTL and kit cell models |
-| trim_ctrl routed: setup / hold slack, 5% derate; router violations | at least 0; 0 | 24995 / 0.855 ns slow, 24998 / 0.238 ns fast; 0 | slow and fast Liberty | routed block |
-| stretch: offset ratio / input noise | at least 4 / at most 30 nV/rtHz | 2.95, missed / 29.2 nV/rtHz | ss_hot | gm1 extracted |
+| row | limit | worst figure | where | view | run |
+|---|---|---|---|---|---|
+| 1. offset ratio, untrimmed to trimmed RMS, 16 seeds | at least 2.5 | 2.95 (tt 3.04, ss_cold 2.96, ff_cold 3.05) | ss_hot | gm1 extracted | ci-63844fd |
+| 2. worst trimmed first-stage offset, 16 seeds | at most 2 mV | 0.429 mV | ss_hot, seed 11 | gm1 extracted | ci-63844fd |
+| 3. output ripple at fchop, worst of 16 trimmed seeds | at most 100 mV | 18.2 mV | ss_hot, seed 11 | gm1 extracted | ci-63844fd |
+| 4. closed-loop gain at 500 Hz | 39.6 to 40.4 dB | 39.84 dB (tt 39.92, ss_hot 39.87, ff_cold 39.94) | ss_cold | gm1 extracted | ci-63844fd |
+| 5. phase margin, differential / cmfb1 / cmfb2 loop | at least 50 deg | 87.0 / 60.9 / 82.6 deg | ss_hot / ss_cold / ss_cold | gm1 extracted | ci-63844fd |
+| 5. phase margin, cmfb1 in trim, one / two / four slices | at least 50 deg | 82.6 / 75.4 / 62.6 deg | ss_cold | gm1 extracted | ci-63844fd |
+| 6. input noise at 50 kHz | at most 45 nV/rtHz | 29.2 nV/rtHz | ss_hot | gm1 extracted, .noise estimate with the choppers static | ci-63844fd |
+| 7. supply current | at most 20 uA | 15.6 uA | tt | gm1 extracted | ci-63844fd |
+| function, gain after power-up and the on-chip trim | 39.6 to 40.4 dB | 39.84 dB (tt 39.92) | ss_cold | gm1 extracted | ci-63844fd |
+| decisions against v(O1P,O1N), or late, in 64 searches and 4 power-ups | 0 | 0 | every corner | gm1 extracted | ci-63844fd |
+| model ratio against the transistors at tt | within 20% | 1.4% (model 3.080, transistors 3.038) | tt | model on transistor block runs, gm1 extracted | ci-63844fd |
+| logic bench failures / cases / unknown outputs after reset | 0 / at least 100 / 0 | 0 / 128 / 0 | no corner | RTL with the kit's Verilog cell models | ci-63844fd |
+| trim_ctrl routed: setup / hold slack, 5% derate; router violations | at least 0; 0 | 24995 / 0.855 ns slow, 24998 / 0.238 ns fast; 0 | slow and fast Liberty | routed and extracted block (RCX) | ci-63844fd |
+| stretch: offset ratio / input noise | at least 4 / at most 30 nV/rtHz | 2.95, missed / 29.2 nV/rtHz | ss_hot | gm1 extracted | ci-63844fd |
 
 The stretch ratio of 4 is missed at every corner. The model gives its cause: the search reaches
 4.10 over a population, and CI's 16 seeds lie at the 12th percentile of 16-seed sets
