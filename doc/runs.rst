@@ -15,6 +15,12 @@ The runs are listed in the next table, newest first.
    * - Run
      - What was run
      - Date
+   * - ci-78ce65a
+     - ``.ci/run`` in a fresh clone of commit 78ce65a with an empty HOME, after the logic
+       testbench's mode changes became one loop and the datasheet's reader was shared: SIGNOFF PASS
+       on both configurations, every figure equal to ci-63844fd, the four planted faults caught:
+       exit 0 in 24.9 minutes (1494 s)
+     - 2026-12-24
    * - trim-sshot-s11-latch
      - the search deck of seed 11 at ss_hot from ci-63844fd, run alone with v(OUTP,OUTN), the latch
        clock and the latch's setb and resetb saved besides its own nodes (52 s)

@@ -138,8 +138,8 @@ review (F4). The whole of `.ci/run` took 22.7 minutes (1360 s), inside the aim o
 The fault reruns took 5 s (island_well_vdd, in signoff/gm1.toml), 96 s (feedback_polarity,
 stab at the four corners), 5 s (miller_units, ripple_model at ss_hot) and 1 s (pair_order,
 logic). The signoff run of hammer_slice took 1228 s for its rows and 97 s for its faults. The
-same circuits and decks took 30.0 minutes in run ci-ed7a9cb an hour earlier, a quarter slower in
-every bench, so the host's speed moves the total by minutes. The budgets of the trim,
+same circuits and decks took 30.0 minutes in run ci-ed7a9cb an hour earlier and 24.9 minutes in
+ci-78ce65a an hour later, so the host's speed moves the total by minutes. The budgets of the trim,
 tb and system runs are not met at every corner and stay in signoff/pending (doc/failures.rst,
 sections 7.9 and 9.3).
 
