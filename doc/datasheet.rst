@@ -63,7 +63,10 @@ The pins of the hammer_slice macro are listed in the following table.
      - 1.62 to 1.98 V
    * - INP, INN
      - analog in
-     - bridge inputs, capacitively coupled, so the bridge sets their common mode
+     - bridge inputs, capacitively coupled. The bridge must be excited from VDD and VSS so that
+       its common mode is VDD/2, because RESET charges the input plates to VDD/2, and a bridge
+       common mode away from VDD/2 shifts the virtual grounds and can lower the gain below its
+       limit in section 5.
    * - OUTP, OUTN
      - analog out
      - differential output, common mode VDD/2; the benches load each side with 5 pF

@@ -241,7 +241,7 @@ figure that shows it. The runs are listed in doc/runs.rst.
 The circuit with every transistor row met at the four corners and gm1 extracted was reviewed on a
 clean clone, with the trim bench run on further seed sets, each slice's offset measured alone, and
 make tb and make trim run as a new user would. A second reader took the proposed changes. The
-next table lists the findings F10 to F16 and what covers each. The runs are listed in doc/runs.rst.
+next table lists the findings F10 to F17 and what covers each. The runs are listed in doc/runs.rst.
 
 .. list-table::
    :header-rows: 1
@@ -319,3 +319,9 @@ next table lists the findings F10 to F16 and what covers each. The runs are list
      - row ripple_model: 63.9 mV clean and 676 mV with the fault at ss_hot (runs rm-sshot and
        rm-fault-sshot). The fault leaves every phase margin met (pm_diff 76.4 deg at ff_cold,
        run stab-ff-miller), so only the model's figure catches it.
+   * - F17
+     - Reported after this review: no document gave the bridge common mode needed; one away from
+       VDD/2 can lower the gain below its limit.
+     - major
+     - Datasheet pin table, INP and INN.
+     - None; every bench holds the bridge at VDD/2.
